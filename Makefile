@@ -1,0 +1,69 @@
+# ==============================================================================
+# Makefile   BEDSA build from sources
+# ==============================================================================
+
+PDK_ROOT   ?= /opt/pdk
+PDK        ?= ihp-sg13g2
+XSCHEMRC   := xschemrc
+BUILD      := build
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+
+export PDK_ROOT PDK
+
+.PHONY: all netlists logic clean
+
+all: netlists logic
+
+# ------------------------------------------------------------------------------
+# Leaf netlists
+# ------------------------------------------------------------------------------
+# xschem exits 1 without a netlist when HOME has no .xschem folder, and when
+# many instances start in one second, so each run gets its own undo store.
+
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' \
+	    -o $(abspath $(@D)) -N $(notdir $@) $(notdir $<) >/dev/null
+	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+# Icarus image for ngspice's d_cosim (simulation="ivlng"). The bridge takes
+# the first top-level module, so bedsa_logic is named as the only root.
+
+LOGIC_SOURCES := logic/bedsa_encoder.sv logic/bedsa_sequencer.sv logic/bedsa_logic.sv
+
+logic: $(BUILD)/logic/bedsa_logic.vvp
+
+$(BUILD)/logic/bedsa_logic.vvp: $(LOGIC_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s bedsa_logic -o $@ $(LOGIC_SOURCES)
+
+clean:
+	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+# signoff prints the pending list with its verdict, and only SIGNOFF PASS is a
+# sign-off.
+
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: test pytest signoff
+
+test: all pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: all
+	@for config in $(SIGNOFF_CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done

@@ -1,0 +1,98 @@
+BEDSA whole converter, 96-step input staircase
+* ==============================================================================
+* staircase.sp   whole converter on a 96-step input staircase
+* ==============================================================================
+
+.include $ROOT/spice/bedsa.spice
+
+.param gain = 4
+.param vddd = 1.2
+.param fs   = {0.8/gain}
+.param g1   = {floor(gain/4)*vddd}
+.param g0   = {(floor(gain/2) - 2*floor(gain/4))*vddd}
+
+* supplies and references
+vdd    vdd_s   0  {vdd}
+rvdd   vdd_s   vdd  0.5
+vddd   vddd_s  0  {vddd}
+rvddd  vddd_s  vddd 0.5
+vrefp  vrefp_s 0  0.8
+rrefp  vrefp_s vrefp 10
+vrefn  vrefn_s 0  0.4
+rrefn  vrefn_s vrefn 10
+vcm    vcm_s   0  0.6
+rcm    vcm_s   vcm_b 10
+ccm    vcm_b   0  1n
+rcmb   vcm_b   vcm  0.1
+
+* input staircase: the control block writes the steps into vstair, in units of the
+* full scale, and the generator scales them for the gain
+vstair stair   0  pwl(0 0 1n 0)
+rstair stair   0  1meg
+binp   inp_s   0  v = 0.6 + v(stair)*{fs}/2
+rinp   inp_s   vinp 50
+binn   inn_s   0  v = 0.6 - v(stair)*{fs}/2
+rinn   inn_s   vinn 50
+
+* clock, reset and gain
+vclk   clk_s   0  pulse(0 {vddd} 0.5n 50p 50p 450p 1n)
+rclk   clk_s   clk 50
+vrst   rst_s   0  pwl(0 0 39.5n 0 39.55n {vddd})
+rrst   rst_s   rst_n 50
+vg1    gain1   0  {g1}
+vg0    gain0   0  {g0}
+vgain  gainref 0  {gain}
+rgain  gainref 0  1meg
+
+xdut vdd vddd 0 vinp vinn vcm vrefp vrefn clk rst_n gain1 gain0
++ dout5 dout4 dout3 dout2 dout1 dout0 dvalid bedsa
+
+* output loads, one logic input each
+cd5 dout5  0 5f
+cd4 dout4  0 5f
+cd3 dout3  0 5f
+cd2 dout2  0 5f
+cd1 dout1  0 5f
+cd0 dout0  0 5f
+cdv dvalid 0 5f
+
+.options method=gear reltol=1e-3
+.tran 0.5n 1965n
+
+.control
+save dout5 dout4 dout3 dout2 dout1 dout0 dvalid stair gainref
+save vdd_s vddd_s vrefp_s vrefn_s vcm_s i(vdd) i(vddd) i(vrefp) i(vrefn) i(vcm)
+
+* staircase of 96 steps over the full scale at the MDAC output, one step a conversion
+let steps = 96
+let wave = vector(4*steps)
+let k = 0
+while k < steps
+  let at = 40e-9 + (k - 1)*20e-9 + 12e-9
+  let wave[4*k] = at
+  let wave[4*k+2] = at + 50e-12
+  let wave[4*k+3] = (k + 0.5)/steps - 0.5
+  let k = k + 1
+end
+let k = 1
+while k < steps
+  let wave[4*k+1] = wave[4*k-1]
+  let k = k + 1
+end
+let wave[0] = 0
+let wave[1] = wave[3]
+alter @vstair[pwl] = wave
+run
+
+* supply and reference power over the converting part
+let supplied = -(v(vdd_s)*i(vdd) + v(vddd_s)*i(vddd) + v(vrefp_s)*i(vrefp) + v(vrefn_s)*i(vrefn) + v(vcm_s)*i(vcm))
+meas tran supplied_avg avg supplied from=40n to=1960n
+let analog_mw = 1e3*supplied_avg
+echo "analog_power_mw = $&analog_mw"
+
+linearize dout5 dout4 dout3 dout2 dout1 dout0 dvalid stair gainref
+set wr_singlescale
+set wr_vecnames
+wrdata staircase.txt dout5 dout4 dout3 dout2 dout1 dout0 dvalid stair gainref
+.endc
+.end

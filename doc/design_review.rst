@@ -1,0 +1,176 @@
+=====================
+BEDSA design review
+=====================
+
+1. Scope
+========
+
+The plan was reviewed before design by reviewers who had no part in it and saw
+only the requirements and the plan. Each finding below gives the failing case,
+its severity, the fix taken into the design (or the reason for none) and the
+bench, row or run that covers it. Findings R1 to R15 come from the first review
+and S1 to S5 from a second reading of the plan. A row marked pending names the
+entry of ``signoff/pending`` that keeps it open.
+
+2. Findings of the first review
+===============================
+
+The first review worked concrete cases through the plan at the worst corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Mid-rail switches at ss_cold, 1.08 V: a plain transmission gate near
+       0.6 V is far above the 500 ohm budget.
+     - high
+     - Input switches are bootstrapped (``bedsa_bootsw``, gate at the input
+       plus VDD). The VCM, DAC and reference switches are transmission gates
+       in this first cut, sized for the typical corner.
+     - staircase and settling rows at ss_cold, pending ``switch_ron_ss_cold``
+   * - R2
+     - The comparator inputs rejoin the OTA output at 12 ns with the DAC step
+       and kick it.
+     - high
+     - The settling bench loads the MDAC with the real comparator bank and its
+       switching, and the preamplifier input capacitance is held below 30 fF
+       a side.
+     - ``residue_settling``
+   * - R3
+     - The staircase CPU time could pass 30 minutes a run.
+     - high
+     - No forced small maximum step, lean drivers, logic in d_cosim, only
+       the outputs and supplies saved. The CPU time is measured and given in
+       the README.
+     - staircase CPU time in the README
+   * - R4
+     - Logic power is missing from the power row.
+     - medium
+     - ``staircase.power_mw`` adds the routed logic's power from the flow's
+       report to the simulated power, and is not given while that report is
+       missing.
+     - ``power``, pending until the flow exists
+   * - R5
+     - A gain change within Phi1, and the first codes after reset.
+     - medium
+     - GAIN is registered at the start of Phi1 only. DVALID stays low for the
+       first two conversions after reset.
+     - logic testbench and reset test (pending ``logic_bench``)
+   * - R6
+     - An undecided latch at the capture edge gives an unknown bit.
+     - high
+     - Each latch drives a transistor SR latch that holds a definite level
+       until the next strobe, read by a bridge with one threshold at VDDD/2.
+     - staircase rows, pending ``metastability_run``
+   * - R7
+     - The fine strobe gets only 200 ps of held input before the next
+       auto-zero moves the comparator inputs.
+     - medium
+     - The track switches open at 20 ns and the comparator input capacitors
+       hold the residue. The coarse auto-zero starts at 21 ns.
+     - staircase rows, conversion timing
+   * - R8
+     - R1 worked out: about 10 kohm per switch at ss_cold, 12 mV left of a
+       300 mV DAC step at 7.8 ns.
+     - high
+     - As R1. The gate drive is never above VDD relative to the channel.
+       The fixed-level switches are not bootstrapped yet.
+     - settling and staircase rows at ss_cold, pending ``switch_ron_ss_cold``
+   * - R9
+     - OTA input pair headroom at a 0.6 V input common mode, ss_cold.
+     - high
+     - The summing node runs at 0.3 V (V03 from ``bedsa_bias``) with a PMOS
+       input pair and NMOS summing-node switches.
+     - ``residue_settling``, ``phase_margin`` at ss_cold
+   * - R10
+     - The next Phi1 reverses the inputs of latches still regenerating.
+     - high
+     - As R7. The comparator bench has a case where the input reverses
+       200 ps after the strobe.
+     - comparator bench reversal figure
+   * - R11
+     - About 47 flip-flops at 1 GHz draw 1.7 to 2 mW.
+     - medium
+     - Capture and output registers are enabled only at their slot, so that
+       only the counter and phase registers toggle every edge. The power row
+       adds the flow's report.
+     - ``power``
+   * - R12
+     - The AC stability benches have no valid operating point.
+     - medium
+     - The loop bench checks its operating point before it prints a margin.
+     - ``phase_margin``, ``cm_phase_margin``
+   * - R13
+     - CI time does not close with twelve staircase-length runs.
+     - high
+     - Each staircase-length run is held to 15 minutes, the staircase bench
+       sets minutes = 45.
+     - staircase CPU time in the README, CI wall time
+   * - R14
+     - A second estimate of the logic power, 1.3 mW.
+     - medium
+     - As R11.
+     - ``power``
+   * - R15
+     - The comparator offset ceiling for the DNL yield is about 2.5 mV, not
+       3 mV.
+     - medium
+     - The comparator is designed to 2 mV with 2.5 mV as its ceiling. The
+       3 mV limit stays.
+     - ``comparator_offset``, ``dnl_yield``
+
+3. Findings of the second review
+================================
+
+The second reading found the cases below. Each was checked against the design
+as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Phi1 resets the OTA outputs and the summing nodes to fixed levels, so
+       the OTA offset reaches the residue multiplied by 1/beta (about 5.6 at
+       gain 4). A 3 mV offset shifts the codes by 1.3 LSB.
+     - high
+     - Not fixed yet. The offset storage in Phi1 and a seeded run of the
+       zero-input residue are open.
+     - pending ``ota_offset_storage``
+   * - S2
+     - Strobe to capture leaves 1 ns, and 50 ps bridge delays hide real
+       logic delay.
+     - high
+     - The coarse strobe moves to 9 ns with capture at 11 ns, and the fine
+       capture to 22 ns. Bridge delays from routed timing wait for the flow.
+     - conversion timing, pending ``routed_bridge_delays``
+   * - S3
+     - The comparators alone may load the OTA with 0.45 pF, against a 0.3 pF
+       design load.
+     - high
+     - The OTA is designed for 0.6 pF a side, and the loop bench carries the
+       full comparator load.
+     - ``phase_margin``
+   * - S4
+     - The summing node must reset to 0.3 V, but the plan ties it to 0.6 V and
+       has no 0.3 V source.
+     - high
+     - The summing-node side of Cf and the idle top plates reset to V03,
+       which ``bedsa_bias`` makes on chip. Every MDAC bench uses it.
+     - ``residue_settling``, staircase rows
+   * - S5
+     - The power row leaves out the logic.
+     - medium
+     - As R4.
+     - ``power``
