@@ -20,14 +20,17 @@ all: netlists logic
 # ------------------------------------------------------------------------------
 # xschem exits 1 without a netlist when HOME has no .xschem folder, and when
 # many instances start in one second, so each run gets its own undo store.
+# Its exit code is not reliable on its own (some good schematics give 10), so
+# the netlist is judged by its closing line instead.
 
 netlists: $(NETLISTS)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
 	cd xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' \
-	    -o $(abspath $(@D)) -N $(notdir $@) $(notdir $<) >/dev/null
-	@test -s $@
+	    -o $(abspath $(@D)) -N $(notdir $@) $(notdir $<) >/dev/null || true
+	@grep -q '^\*\*\.ends' $@ || { echo "no netlist from $<" >&2; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Logic

@@ -56,19 +56,26 @@ cd1 dout1  0 5f
 cd0 dout0  0 5f
 cdv dvalid 0 5f
 
+* The logic runs once per ngspice process, so the transient is started from the
+* control block only, with no .tran card to run it a second time. The operating
+* point of the switched circuit does not converge, so the run starts from zero
+* with the supplies on, as at power-up, and the bias, V03 and the common-mode
+* loops settle while RST_N is low. Only the off-chip VCM capacitor starts charged.
 .options method=gear reltol=1e-3
-.tran 0.5n 1965n
+.ic v(vcm_b)=0.6 v(vcm)=0.6
 
 .control
 save dout5 dout4 dout3 dout2 dout1 dout0 dvalid stair gainref
 save vdd_s vddd_s vrefp_s vrefn_s vcm_s i(vdd) i(vddd) i(vrefp) i(vrefn) i(vcm)
 
-* staircase of 96 steps over the full scale at the MDAC output, one step a conversion
+* staircase of 96 steps over the full scale at the MDAC output, one step a
+* conversion from the third conversion after reset, whose code is the first that
+* DVALID marks, changing in Phi3 well clear of the sampling edge
 let steps = 96
 let wave = vector(4*steps)
 let k = 0
 while k < steps
-  let at = 40e-9 + (k - 1)*20e-9 + 12e-9
+  let at = 52e-9 + k*20e-9
   let wave[4*k] = at
   let wave[4*k+2] = at + 50e-12
   let wave[4*k+3] = (k + 0.5)/steps - 0.5
@@ -82,11 +89,12 @@ end
 let wave[0] = 0
 let wave[1] = wave[3]
 alter @vstair[pwl] = wave
-run
+set xtrtol=7
+tran 0.5n 2006n uic
 
 * supply and reference power over the converting part
 let supplied = -(v(vdd_s)*i(vdd) + v(vddd_s)*i(vddd) + v(vrefp_s)*i(vrefp) + v(vrefn_s)*i(vrefn) + v(vcm_s)*i(vcm))
-meas tran supplied_avg avg supplied from=40n to=1960n
+meas tran supplied_avg avg supplied from=80n to=2000n
 let analog_mw = 1e3*supplied_avg
 echo "analog_power_mw = $&analog_mw"
 

@@ -2,6 +2,11 @@
 * bedsa.spice   BEDSA converter top level
 * ==============================================================================
 
+.include bedsa_mdac.spice
+.include bedsa_cmpbank.spice
+.include bedsa_drivers.spice
+.include bedsa_digital.spice
+
 .subckt bedsa VDD VDDD VSS VINP VINN VCM VREFP VREFN CLK RST_N GAIN1 GAIN0
 + DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID
 

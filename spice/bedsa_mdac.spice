@@ -49,8 +49,11 @@ xd1b_p  B1BP T10 D1B D1BB VDD VSS bedsa_tg
 xd1b_m  B1BM T6  D1B D1BB VDD VSS bedsa_tg
 
 * output and summing-node reset
+* The OTA stays powered in Phi1, so the outputs are also shorted together: any
+* difference left when P1 opens adds straight to the held sample.
 xro_p  VOP VCM P1 P1B VDD VSS bedsa_tg
 xro_m  VOM VCM P1 P1B VDD VSS bedsa_tg
+xro_d  VOP VOM P1 P1B VDD VSS bedsa_tg
 xrx_p  XP  V03 P1E VSS bedsa_nsw
 xrx_m  XM  V03 P1E VSS bedsa_nsw
 

@@ -1,0 +1,30 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -10 80 -10 {}
+L 4 -80 110 80 110 {}
+L 4 -80 -10 -80 110 {}
+L 4 80 -10 80 110 {}
+T {@symname} -70 -30 0 0 0.25 0.25 {}
+T {@name} -70 -50 0 0 0.25 0.25 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=VDD dir=inout}
+L 7 -100 10 -80 10 {}
+T {VDD} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VSS dir=inout}
+L 7 -100 30 -80 30 {}
+T {VSS} -75 24 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=VBN dir=out}
+L 7 -100 50 -80 50 {}
+T {VBN} -75 44 0 0 0.2 0.2 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=VBP dir=out}
+L 7 -100 70 -80 70 {}
+T {VBP} -75 64 0 0 0.2 0.2 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=V03 dir=out}
+L 7 -100 90 -80 90 {}
+T {V03} -75 84 0 0 0.2 0.2 {}
