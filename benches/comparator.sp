@@ -28,12 +28,7 @@ Rrn   refn vrefn 10
 
 Xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 bedsa_ladder
 
-Ibn  vdd vbn 5u
-Xbn  vbn vbn 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
-Cbn  vbn 0 0.5p
-Ibp  vbp 0 5u
-Xbp  vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
-Cbp  vbp vdd 0.5p
+Xbias vdd 0 vbn vbp v03 bedsa_bias
 
 *------------------------------------------------------------------------------
 * Phase controls, rising edges 200 ps after the clock edge

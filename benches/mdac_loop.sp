@@ -11,12 +11,10 @@ BEDSA MDAC loop margins at gain 1
 * taken one conversion apart, differ by the closed-loop step at beta 0.45 alone,
 * because everything common to both conversions (switch charge, reset recovery)
 * cancels in the difference.
-* Common mode: Phi2 of conversion 5 is held, and a 2 mV step through a small
-* capacitor on VBN moves the first-stage load current. That current enters the
-* CM loop where the CMFB pair does, so the output common mode follows the
-* closed-loop step of the CM loop, scaled by the slowly decaying VBN step.
-* VBN also sets the output-stage current through the OTA's local PMOS bias, so
-* part of the step enters at the output and the CM figure reads pessimistic.
+* Common mode: Phi2 of conversion 5 is held, and an equal 2 uA current step
+* into both outputs disturbs only the common mode. The output common mode
+* follows the closed-loop step response of the CM loop, read against its final
+* shift.
 * A loop without overshoot prints 75 deg, the second-order value at 0.01%.
 
 .include $ROOT/spice/bedsa_mdac.spice
@@ -59,11 +57,10 @@ vinn   inn_s 0 pwl(0 0.6 55n 0.6 56n {0.6 - delta/2} 75n {0.6 - delta/2} 76n {0.
 rinn   inn_s vinn 50
 
 * ------------------------------------------------------------------------------
-* Common-mode excitation, 2 mV on VBN at 112 ns
+* Common-mode excitation, 2 uA into each output at 112 ns
 * ------------------------------------------------------------------------------
-vkick  kick_s 0 pwl(0 0 112n 0 112.05n 0.04)
-rkick  kick_s kick 50
-ckick  kick   vbn  50f
+ikickp 0 vop pwl(0 0 112n 0 112.05n 2u)
+ikickm 0 vom pwl(0 0 112n 0 112.05n 2u)
 
 * ------------------------------------------------------------------------------
 * Controls, 50 ps edges, coarse code 3 in Phi3, Phi2 of conversion 5 held
@@ -277,13 +274,10 @@ let before = floor(111.5e-9 / dt)
 let start  = floor(112.2e-9 / dt)
 let stop   = floor(124e-9 / dt)
 let ycm    = vc[start, stop] - vc[before]
-let xbn    = v(vbn)[start, stop] - v(vbn)[before]
-let gcm    = ycm[length(ycm) - 1] / xbn[length(xbn) - 1]
-let ratio  = ycm / xbn / gcm
+let gcm    = ycm[length(ycm) - 1]
+let ratio  = ycm / gcm
 let cpeak  = vecmax(ratio)
-let cm_vbn_step_mv = 1e3 * xbn[0]
-let cm_out_step_mv = 1e3 * ycm[length(ycm) - 1]
-echo "cm_vbn_step_mv = $&cm_vbn_step_mv"
+let cm_out_step_mv = 1e3 * gcm
 echo "cm_out_step_mv = $&cm_out_step_mv"
 if abs(cm_out_step_mv) lt 0.2
   echo "cm_phase_margin_deg = 0"

@@ -2,7 +2,7 @@ BEDSA MDAC residue settling at gain 4
 * ==============================================================================
 * settling.sp   MDAC residue settling with the comparator load
 * ==============================================================================
-* Two conversions at gain 4 with the coarse code N = 6 from the bench, then the
+* Two conversions with the coarse code N = 6 from the bench, then the
 * second residue phase is held for 40 ns so that its final value can be read.
 * The comparators, ladder, bias and phase drivers are the converter's own.
 
@@ -13,7 +13,10 @@ BEDSA MDAC residue settling at gain 4
 .param gain = 4
 .param vddd = 1.2
 .param h    = {vddd}
-.param vind = 0.0985
+.param s2   = {min(1, floor(gain/2))}
+.param s4   = {floor(gain/4)}
+.param vh   = 0.394
+.param vind = {vh/gain}
 
 * supplies and references
 vdd    vdd_s   0  {vdd}
@@ -29,7 +32,7 @@ rcm    vcm_s   vcm_b 10
 ccm    vcm_b   0  1n
 rcmb   vcm_b   vcm  0.1
 
-* input, 50 ohm source, near the top of the gain-4 range
+* input, 50 ohm source, near the top of the range
 vinp   inp_s 0 {0.6 + vind/2}
 rinp   inp_s vinp 50
 vinn   inn_s 0 {0.6 - vind/2}
@@ -39,15 +42,15 @@ rinn   inn_s vinn 50
 vc0  c0_s  0 pwl(0 {h} 3n {h} 3.05n 0 20n 0 20.05n {h} 23n {h} 23.05n 0)
 vc1  c1_s  0 pwl(0 {h} 4n {h} 4.05n 0 20n 0 20.05n {h} 24n {h} 24.05n 0)
 vc2  c2_s  0 pwl(0 {h} 4n {h} 4.05n 0 20n 0 20.05n {h} 24n {h} 24.05n 0)
-vc3  c3_s  0 pwl(0 {h} 4n {h} 4.05n 0 20n 0 20.05n {h} 24n {h} 24.05n 0)
-vc4  c4_s  0 pwl(0 {h} 4n {h} 4.05n 0 20n 0 20.05n {h} 24n {h} 24.05n 0)
+vc3  c3_s  0 pwl(0 {h*s2} 4n {h*s2} 4.05n 0 20n 0 20.05n {h*s2} 24n {h*s2} 24.05n 0)
+vc4  c4_s  0 pwl(0 {h*s4} 4n {h*s4} 4.05n 0 20n 0 20.05n {h*s4} 24n {h*s4} 24.05n 0)
 vc5  c5_s  0 pwl(0 0 4n 0 4.05n {h} 12n {h} 12.05n 0 24n 0 24.05n {h} 32n {h} 32.05n 0)
-vc6  c6_s  0 pwl(0 0 4n 0 4.05n {h} 12n {h} 12.05n 0 24n 0 24.05n {h} 32n {h} 32.05n 0)
-vc7  c7_s  0 pwl(0 0 4n 0 4.05n {h} 12n {h} 12.05n 0 24n 0 24.05n {h} 32n {h} 32.05n 0)
-vc8  c8_s  0 {h}
-vc9  c9_s  0 {h}
-vc10 c10_s 0 0
-vc11 c11_s 0 0
+vc6  c6_s  0 pwl(0 {h*(1-s2)} 4n {h*(1-s2)} 4.05n {h} 12n {h} 12.05n 0 20n 0 20.05n {h*(1-s2)} 24n {h*(1-s2)} 24.05n {h} 32n {h} 32.05n 0)
+vc7  c7_s  0 pwl(0 {h*(1-s4)} 4n {h*(1-s4)} 4.05n {h} 12n {h} 12.05n 0 20n 0 20.05n {h*(1-s4)} 24n {h*(1-s4)} 24.05n {h} 32n {h} 32.05n 0)
+vc8  c8_s  0 pwl(0 {h*s2} 12n {h*s2} 12.05n {h} 20n {h} 20.05n {h*s2} 32n {h*s2} 32.05n {h})
+vc9  c9_s  0 pwl(0 {h*s4} 12n {h*s4} 12.05n {h} 20n {h} 20.05n {h*s4} 32n {h*s4} 32.05n {h})
+vc10 c10_s 0 pwl(0 {h*(1-s2)} 12n {h*(1-s2)} 12.05n 0 20n 0 20.05n {h*(1-s2)} 32n {h*(1-s2)} 32.05n 0)
+vc11 c11_s 0 pwl(0 {h*(1-s4)} 12n {h*(1-s4)} 12.05n 0 20n 0 20.05n {h*(1-s4)} 32n {h*(1-s4)} 32.05n 0)
 vc12 c12_s 0 pwl(0 0 12n 0 12.05n {h} 20n {h} 20.05n 0 32n 0 32.05n {h})
 vc13 c13_s 0 0
 vc14 c14_s 0 pwl(0 0 12n 0 12.05n {h} 20n {h} 20.05n 0 32n 0 32.05n {h})
@@ -129,6 +132,9 @@ cq15 q15 0 2f
 .tran 10p 80n
 
 .control
+* the floating switched-capacitor nodes defeat gmin and source stepping, so the
+* operating point comes from a transient with 1 ns steps over 1 us
+optran 1 1 1 1n 1u 0
 save vop vom
 run
 let vres = v(vop) - v(vom)

@@ -37,7 +37,7 @@ rinn   inn_s   vinn 50
 * clock, reset and gain
 vclk   clk_s   0  pulse(0 {vddd} 0.5n 50p 50p 450p 1n)
 rclk   clk_s   clk 50
-vrst   rst_s   0  pwl(0 0 39.5n 0 39.55n {vddd})
+vrst   rst_s   0  pwl(0 0 200n 0 200.05n {vddd})
 rrst   rst_s   rst_n 50
 vg1    gain1   0  {g1}
 vg0    gain0   0  {g0}
@@ -60,7 +60,9 @@ cdv dvalid 0 5f
 * control block only, with no .tran card to run it a second time. The operating
 * point of the switched circuit does not converge, so the run starts from zero
 * with the supplies on, as at power-up, and the bias, V03 and the common-mode
-* loops settle while RST_N is low. Only the off-chip VCM capacitor starts charged.
+* loops settle in the 200 ns that RST_N is held low, which the first runs showed
+* they need. Only the off-chip VCM capacitor starts charged. RST_N rises halfway
+* between clock edges.
 .options method=gear reltol=1e-3
 .ic v(vcm_b)=0.6 v(vcm)=0.6
 
@@ -70,12 +72,12 @@ save vdd_s vddd_s vrefp_s vrefn_s vcm_s i(vdd) i(vddd) i(vrefp) i(vrefn) i(vcm)
 
 * staircase of 96 steps over the full scale at the MDAC output, one step a
 * conversion from the third conversion after reset, whose code is the first that
-* DVALID marks, changing in Phi3 well clear of the sampling edge
+* DVALID marks, each step changing at slot 11.5, well clear of the sampling edge
 let steps = 96
 let wave = vector(4*steps)
 let k = 0
 while k < steps
-  let at = 52e-9 + k*20e-9
+  let at = 232e-9 + k*20e-9
   let wave[4*k] = at
   let wave[4*k+2] = at + 50e-12
   let wave[4*k+3] = (k + 0.5)/steps - 0.5
@@ -90,11 +92,11 @@ let wave[0] = 0
 let wave[1] = wave[3]
 alter @vstair[pwl] = wave
 set xtrtol=7
-tran 0.5n 2006n uic
+tran 0.5n 2166n uic
 
 * supply and reference power over the converting part
 let supplied = -(v(vdd_s)*i(vdd) + v(vddd_s)*i(vddd) + v(vrefp_s)*i(vrefp) + v(vrefn_s)*i(vrefn) + v(vcm_s)*i(vcm))
-meas tran supplied_avg avg supplied from=80n to=2000n
+meas tran supplied_avg avg supplied from=240n to=2160n
 let analog_mw = 1e3*supplied_avg
 echo "analog_power_mw = $&analog_mw"
 
