@@ -47,8 +47,8 @@ The first review worked concrete cases through the plan at the worst corners.
      - high
      - No forced small maximum step, lean drivers, logic in d_cosim, only
        the outputs and supplies saved. The CPU time is measured and given in
-       the README.
-     - staircase CPU time in the README
+       the README. It is about 32 minutes, so the aim is not met yet.
+     - staircase CPU time in the README, pending ``staircase_cpu``
    * - R4
      - Logic power is missing from the power row.
      - medium
@@ -104,14 +104,16 @@ The first review worked concrete cases through the plan at the worst corners.
    * - R12
      - The AC stability benches have no valid operating point.
      - medium
-     - The loop bench checks its operating point before it prints a margin.
+     - The loop bench takes its operating point from a transient and
+       checks the size of its differential step before it prints a margin.
      - ``phase_margin``, ``cm_phase_margin``
    * - R13
      - CI time does not close with twelve staircase-length runs.
      - high
-     - Each staircase-length run is held to 15 minutes, the staircase bench
-       sets minutes = 45.
-     - staircase CPU time in the README, CI wall time
+     - The staircase bench sets minutes = 45. The 15-minute hold is not met
+       yet (about 32 CPU minutes), and the ff_cold staircase passed 45
+       minutes with eight runs sharing the cores.
+     - staircase CPU time in the README, pending ``staircase_cpu``
    * - R14
      - A second estimate of the logic power, 1.3 mW.
      - medium

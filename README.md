@@ -61,6 +61,60 @@ The full table with the run that made each figure is in section 4.
 
 ## 4. Figures
 
+The table below gives each row of the specification with its limit and its
+figures. Unless a cell says otherwise, the figures come from one run of
+`make test` (that is, `signoff run signoff/bedsa.toml`) in a clean clone, on
+the schematic. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
+(1.08 V, -20 C) and ff_cold (1.32 V, -20 C).
+
+| Row                 | Limit            | tt                      | ss_hot        | ss_cold       | ff_cold          | Status  |
+|---------------------|------------------|-------------------------|---------------|---------------|------------------|---------|
+| staircase_typical   | <= 1 LSB         | 1.17 at gains 1, 2, 4   |               |               |                  | missed  |
+| staircase_gain4     | <= 1 LSB         | 1.17                    | 31.2          | 20.2          | over the 45-minute bench limit | missed |
+| power               | <= 5 mW          | not given (1.93 to 1.95 mW analog alone) |  |              |                  | open    |
+| residue_settling    | <= 4 mV          | 2.69                    | 12.6          | 35.3          | 0.48             | missed  |
+| phase_margin        | >= 55 deg        | 73.8                    | 74.9          | 0 (check)     | 73.2             | missed  |
+| cm_phase_margin     | >= 45 deg        | 74.9                    | 74.9          | 74.9          | 74.9             | met     |
+| bias_startup        | <= 2 us          | 0.98                    | 1.03          | 0.90          | 0.97             | met     |
+| comparator_offset   | sigma <= 3 mV    | 0.375 without mismatch  | 2.7 (30 seeds, mean 2.5, range -2.1 to 7.1)      | no decision     |                  | missed  |
+| dnl_yield, sndr, model_agreement | see the specification | no model yet |        |               |                  | open    |
+| logic and flow rows | see the specification | no bench or flow yet |          |               |                  | open    |
+
+Notes on the figures:
+
+- The staircase is 96 steps over the full scale at each gain, one step a
+  conversion, with DVALID marking each code. At tt every code lies within
+  0.83 LSB of ideal except code 0 at step 2 and code 63 at step 93, which are
+  1.17 LSB off. A straight-line fit over all codes gives a gain of +1.1% at
+  every gain and no offset. The embedded PGA works as designed: gains 1, 2
+  and 4 give the same code errors but one (step 2 at gain 4), since only the
+  number of sampling units changes.
+- power_mw adds the routed logic's power from the flow's report to the
+  simulated supply and reference power, so it is not given until the flow
+  exists. The simulated part is 1.93 mW at gain 4 and 1.95 mW at gain 1.
+- The loop margins come from the overshoot of small steps in a settled
+  transient at gain 1. A response with no overshoot reads 74.9 deg, the value
+  of the formula at 0.01%. At ss_cold the differential step is 9.5 mV for an
+  expected 20 mV, and the bench prints 0 deg rather than a margin.
+- Other measured figures at tt: held output common mode 78 mV below VCM,
+  bias unit current 5.25 uA, V03 at 297 mV, bias and V03 power 109 uW,
+  comparator offset without mismatch 0.375 mV, decision time 0.36 ns at 1 mV.
+
+Staircase CPU time: one 2.0 us staircase took 31.5 CPU minutes at one thread
+(tt, gain 4, `/usr/bin/time signoff sim signoff/bedsa.toml staircase --corner tt
+--at gain=4`, an earlier deck with 40 ns of reset; the current deck runs
+2.17 us) and about 42 minutes a run
+in the CI run, where eight simulations share the eight cores. That is over the
+20-minute aim. About 85% of it is the evaluation of the PSP models of about
+940 transistors (a 100 ns slice gave 79 s of matrix load in 94 s of analysis,
+3,924 time points and 15,183 iterations). The largest groups are the 15
+latches with their set-reset latches (345 transistors), the 24 phase drivers
+(240) and the 9 preamplifiers (171).
+
+The conversion timing and the comparator coding are given in
+`doc/timing.rst`, the review of the plan in `doc/design_review.rst` and the
+design failures met in `doc/failures.rst`.
+
 ## 5. Changes from the 1.8 V original
 
 The design ports *A 100MS/s recycling 2-step ADC embedding Programmable Gain
