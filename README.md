@@ -76,7 +76,7 @@ the schematic. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
 | phase_margin        | >= 55 deg        | 73.8                    | 74.9          | 0 (check)     | 73.2             | missed  |
 | cm_phase_margin     | >= 45 deg        | 74.9                    | 74.9          | 74.9          | 74.9             | met     |
 | bias_startup        | <= 2 us          | 0.98                    | 1.03          | 0.90          | 0.97             | met     |
-| comparator_offset   | sigma <= 3 mV    | 0.375 without mismatch  | 2.7 (30 seeds, mean 2.5, range -2.1 to 7.1)      | no decision     |                  | missed  |
+| comparator_offset   | sigma <= 3 mV    | 0.375 without mismatch (note) | 2.7 (30 seeds, mean 2.5, range -2.1 to 7.1)      | no decision     |                  | missed  |
 | dnl_yield, sndr, model_agreement | see the specification | no model yet |        |               |                  | open    |
 | logic and flow rows | see the specification | no bench or flow yet |          |               |                  | open    |
 
@@ -97,8 +97,10 @@ Notes on the figures:
   of the formula at 0.01%. At ss_cold the differential step is 9.5 mV for an
   expected 20 mV, and the bench prints 0 deg rather than a margin.
 - Other measured figures at tt: held output common mode 78 mV below VCM,
-  bias unit current 5.25 uA, V03 at 297 mV, bias and V03 power 109 uW,
-  comparator offset without mismatch 0.375 mV, decision time 0.36 ns at 1 mV.
+  bias unit current 5.25 uA, V03 at 297 mV, bias and V03 power 109 uW. The
+  comparator offset without mismatch, 0.375 mV, and its decision time, 0.36 ns
+  at 1 mV, come from `signoff sim signoff/bedsa.toml comparator --corner tt
+  --samples 0`, run before the ladder went from 1.6 to 6.4 kohm.
 
 Staircase CPU time: one 2.0 us staircase took 31.5 CPU minutes at one thread
 (tt, gain 4, `/usr/bin/time signoff sim signoff/bedsa.toml staircase --corner tt
