@@ -11,9 +11,9 @@ NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists logic clean
+.PHONY: all netlists logic phases clean
 
-all: netlists logic
+all: netlists logic phases
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -45,6 +45,18 @@ logic: $(BUILD)/logic/bedsa_logic.vvp
 $(BUILD)/logic/bedsa_logic.vvp: $(LOGIC_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s bedsa_logic -o $@ $(LOGIC_SOURCES)
+
+# ------------------------------------------------------------------------------
+# Bench phases
+# ------------------------------------------------------------------------------
+# The block benches take their switch controls from the sequencer itself.
+
+PHASES := $(BUILD)/phases/bedsa_phases.spice
+
+phases: $(PHASES)
+
+$(PHASES): benches/phases.py benches/phases_tb.sv logic/bedsa_sequencer.sv
+	python3 benches/phases.py $@
 
 clean:
 	rm -rf $(BUILD)
