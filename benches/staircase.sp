@@ -35,7 +35,10 @@ binn   inn_s   0  v = 0.6 - v(stair)*{fs}/2
 rinn   inn_s   vinn 50
 
 * clock, reset and gain
-vclk   clk_s   0  pulse(0 {vddd} 0.5n 50p 50p 450p 1n)
+* The clock is a 1 GHz sine, as converters are clocked on the bench, rising
+* through VDDD/2 at 0.525 ns. A pulse source forces four breakpoints every
+* nanosecond and took twice the CPU time for the same codes.
+vclk   clk_s   0  sin({vddd/2} {vddd/2} 1G 0 0 171)
 rclk   clk_s   clk 50
 vrst   rst_s   0  pwl(0 0 200n 0 200.05n {vddd})
 rrst   rst_s   rst_n 50
@@ -62,8 +65,9 @@ cdv dvalid 0 5f
 * with the supplies on, as at power-up, and the bias, V03 and the common-mode
 * loops settle in the 200 ns that RST_N is held low, which the first runs showed
 * they need. Only the off-chip VCM capacitor starts charged. RST_N rises halfway
-* between clock edges.
-.options method=gear reltol=1e-3
+* between clock edges. Trapezoidal integration gives the codes of gear at
+* reltol 1e-4 in a quarter of its time; a looser trtol than 7 does not.
+.options method=trap reltol=1e-3
 .ic v(vcm_b)=0.6 v(vcm)=0.6
 
 .control
