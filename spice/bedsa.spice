@@ -21,7 +21,7 @@ xmdac  VDD VSS VINP VINN VCM V03 T6 T10 VBN VBP VOP VOM
 + bedsa_mdac
 
 * coarse and fine comparators
-xcmp  VDD VDDD VSS VOP VOM T3 T5 T6 T7 T8 T9 T10 T11 T13 VBN VBP
+xcmp  VDD VDDD VSS VCM VOP VOM T3 T5 T6 T7 T8 T9 T10 T11 T13 VBN VBP
 + TRK TRKB AZC AZCB AZF AZFB AZ AZB STROBE STROBEB
 + Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + bedsa_cmpbank

@@ -2,7 +2,7 @@
 * bedsa_cmpbank.spice   nine preamplifiers, interpolation and fifteen latches
 *------------------------------------------------------------------------------
 
-.subckt bedsa_cmpbank VDD VDDD VSS VRP VRM T3 T5 T6 T7 T8 T9 T10 T11 T13 VBN VBP
+.subckt bedsa_cmpbank VDD VDDD VSS VCM VRP VRM T3 T5 T6 T7 T8 T9 T10 T11 T13 VBN VBP
 + TRK TRKB AZC AZCB AZF AZFB AZ AZB STROBE STROBEB
 + Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 
@@ -10,26 +10,45 @@
 * latches clock on STROBE only.
 
 *------------------------------------------------------------------------------
+* Switch lines
+*------------------------------------------------------------------------------
+* Each tap line has one booster for each side, because nine 1u gates and the
+* wire on one booster hold its level near VDD + 0.35 V, too low to settle the
+* fine auto-zero at ss_cold. The capacitors are estimated wire loads.
+Xtrkp  VRP TRKP TRK TRKB VDD VSS bedsa_trkboot
+Xtrkm  VRM TRKM TRK TRKB VDD VSS bedsa_trkboot
+Xazfp  AZF AZFB AZFP VCM VDD VSS bedsa_boost
+Xazfm  AZF AZFB AZFM VCM VDD VSS bedsa_boost
+Xazcp  AZC AZCB AZCP VCM VDD VSS bedsa_boost
+Xazcm  AZC AZCB AZCM VCM VDD VSS bedsa_boost
+Cwtrkp TRKP VSS 15f
+Cwtrkm TRKM VSS 15f
+Cwazfp AZFP VSS 15f
+Cwazfm AZFM VSS 15f
+Cwazcp AZCP VSS 15f
+Cwazcm AZCM VSS 15f
+
+*------------------------------------------------------------------------------
 * Preamplifiers, threshold (fine tap pair) then coarse tap pair
 *------------------------------------------------------------------------------
 * -100 mV
-Xpre0 VDD VSS VRP VRM T6 T10  T6 T10  VBN VBP TRK TRKB AZF AZFB AZC AZCB AZB P0 M0 bedsa_preamp
+Xpre0 VDD VSS VRP VRM T6 T10  T6 T10  VBN VBP TRKP TRKM AZFP AZFM AZCP AZCM AZB P0 M0 bedsa_preamp
 * -75 mV
-Xpre1 VDD VSS VRP VRM T7 T10  T3 T13  VBN VBP TRK TRKB AZF AZFB AZC AZCB AZB P1 M1 bedsa_preamp
+Xpre1 VDD VSS VRP VRM T7 T10  T3 T13  VBN VBP TRKP TRKM AZFP AZFM AZCP AZCM AZB P1 M1 bedsa_preamp
 * -50 mV
-Xpre2 VDD VSS VRP VRM T7 T9   T5 T11  VBN VBP TRK TRKB AZF AZFB AZC AZCB AZB P2 M2 bedsa_preamp
+Xpre2 VDD VSS VRP VRM T7 T9   T5 T11  VBN VBP TRKP TRKM AZFP AZFM AZCP AZCM AZB P2 M2 bedsa_preamp
 * -25 mV
-Xpre3 VDD VSS VRP VRM T8 T9   T7 T9   VBN VBP TRK TRKB AZF AZFB AZC AZCB AZB P3 M3 bedsa_preamp
+Xpre3 VDD VSS VRP VRM T8 T9   T7 T9   VBN VBP TRKP TRKM AZFP AZFM AZCP AZCM AZB P3 M3 bedsa_preamp
 * +0 mV
-Xpre4 VDD VSS VRP VRM T8 T8   T8 T8   VBN VBP TRK TRKB AZF AZFB AZC AZCB AZB P4 M4 bedsa_preamp
+Xpre4 VDD VSS VRP VRM T8 T8   T8 T8   VBN VBP TRKP TRKM AZFP AZFM AZCP AZCM AZB P4 M4 bedsa_preamp
 * +25 mV
-Xpre5 VDD VSS VRP VRM T9 T8   T9 T7   VBN VBP TRK TRKB AZF AZFB AZC AZCB AZB P5 M5 bedsa_preamp
+Xpre5 VDD VSS VRP VRM T9 T8   T9 T7   VBN VBP TRKP TRKM AZFP AZFM AZCP AZCM AZB P5 M5 bedsa_preamp
 * +50 mV
-Xpre6 VDD VSS VRP VRM T9 T7   T11 T5  VBN VBP TRK TRKB AZF AZFB AZC AZCB AZB P6 M6 bedsa_preamp
+Xpre6 VDD VSS VRP VRM T9 T7   T11 T5  VBN VBP TRKP TRKM AZFP AZFM AZCP AZCM AZB P6 M6 bedsa_preamp
 * +75 mV
-Xpre7 VDD VSS VRP VRM T10 T7  T13 T3  VBN VBP TRK TRKB AZF AZFB AZC AZCB AZB P7 M7 bedsa_preamp
+Xpre7 VDD VSS VRP VRM T10 T7  T13 T3  VBN VBP TRKP TRKM AZFP AZFM AZCP AZCM AZB P7 M7 bedsa_preamp
 * +100 mV
-Xpre8 VDD VSS VRP VRM T10 T6  T10 T6  VBN VBP TRK TRKB AZF AZFB AZC AZCB AZB P8 M8 bedsa_preamp
+Xpre8 VDD VSS VRP VRM T10 T6  T10 T6  VBN VBP TRKP TRKM AZFP AZFM AZCP AZCM AZB P8 M8 bedsa_preamp
 
 *------------------------------------------------------------------------------
 * Interpolation, midpoints of neighbouring preamplifiers

@@ -1,159 +1,144 @@
-v {xschem version=3.4.4 file_version=1.2}
+v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -320 0 0 {name=p3 lab=INP}
-C {ipin.sym} -400 -280 0 0 {name=p4 lab=INM}
-C {ipin.sym} -400 -240 0 0 {name=p5 lab=FP}
-C {ipin.sym} -400 -200 0 0 {name=p6 lab=FM}
-C {ipin.sym} -400 -160 0 0 {name=p7 lab=CP}
-C {ipin.sym} -400 -120 0 0 {name=p8 lab=CM}
-C {ipin.sym} -400 -80 0 0 {name=p9 lab=VBN}
-C {ipin.sym} -400 -40 0 0 {name=p10 lab=VBP}
-C {ipin.sym} -400 0 0 0 {name=p11 lab=TRK}
-C {ipin.sym} -400 40 0 0 {name=p12 lab=TRKB}
-C {ipin.sym} -400 80 0 0 {name=p13 lab=AZF}
-C {ipin.sym} -400 120 0 0 {name=p14 lab=AZFB}
-C {ipin.sym} -400 160 0 0 {name=p15 lab=AZC}
-C {ipin.sym} -400 200 0 0 {name=p16 lab=AZCB}
-C {ipin.sym} -400 240 0 0 {name=p17 lab=AZB}
-C {opin.sym} -400 280 0 0 {name=p18 lab=OP}
-C {opin.sym} -400 320 0 0 {name=p19 lab=OM}
-T {------------------------------------------------------------} -400 -570 0 0 0.3 0.3 {}
-T {bedsa_preamp.sch   auto-zeroed comparator preamplifier} -400 -540 0 0 0.3 0.3 {}
-T {------------------------------------------------------------} -400 -510 0 0 0.3 0.3 {}
-T {Each gate is tied to its own drain in auto-zero, so C1 and C2 store the pair offset.} -400 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=C1 model=cap_cmim w=3.65u l=3.65u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 70 0 0 {name=l1 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 100 130 0 0 {name=l2 sig_type=std_logic lab=XP}
-T {20 fF: stores the offset, fine auto-zero settles in 1.8 ns at ss_hot} 40 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 100 0 0 {name=C2 model=cap_cmim w=3.65u l=3.65u m=1 spiceprefix=X}
-C {lab_pin.sym} 420 70 0 0 {name=l3 sig_type=std_logic lab=GM}
-C {lab_pin.sym} 420 130 0 0 {name=l4 sig_type=std_logic lab=XM}
-T {matches C1, top plate on the gate} 360 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 100 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 70 0 0 {name=l5 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 720 100 0 0 {name=l6 sig_type=std_logic lab=TRK}
-C {lab_pin.sym} 760 130 0 0 {name=l7 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 760 100 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {track: 1u/0.13u, about 5 kohm at 0.6 V tt, 0.1 ns with C1} 680 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 100 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 70 0 0 {name=l9 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1040 100 0 0 {name=l10 sig_type=std_logic lab=TRKB}
-C {lab_pin.sym} 1080 130 0 0 {name=l11 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 1080 100 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {PMOS twice the NMOS width for an even on-resistance} 1000 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 100 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1400 70 0 0 {name=l13 sig_type=std_logic lab=INM}
-C {lab_pin.sym} 1360 100 0 0 {name=l14 sig_type=std_logic lab=TRK}
-C {lab_pin.sym} 1400 130 0 0 {name=l15 sig_type=std_logic lab=XM}
-C {lab_pin.sym} 1400 100 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {as MN1} 1320 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 70 0 0 {name=l17 sig_type=std_logic lab=INM}
-C {lab_pin.sym} 1680 100 0 0 {name=l18 sig_type=std_logic lab=TRKB}
-C {lab_pin.sym} 1720 130 0 0 {name=l19 sig_type=std_logic lab=XM}
-C {lab_pin.sym} 1720 100 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {PMOS twice the NMOS width for an even on-resistance} 1640 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 360 0 0 {name=MN3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 330 0 0 {name=l21 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 80 360 0 0 {name=l22 sig_type=std_logic lab=AZF}
-C {lab_pin.sym} 120 390 0 0 {name=l23 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 120 360 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {fine tap 3u/0.13u: 1.6 kohm at 0.6 V tt, sets auto-zero settling} 40 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 360 0 0 {name=MP3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 330 0 0 {name=l25 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 400 360 0 0 {name=l26 sig_type=std_logic lab=AZFB}
-C {lab_pin.sym} 440 390 0 0 {name=l27 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 440 360 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {PMOS twice the NMOS width for an even on-resistance} 360 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 360 0 0 {name=MN4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 330 0 0 {name=l29 sig_type=std_logic lab=FM}
-C {lab_pin.sym} 720 360 0 0 {name=l30 sig_type=std_logic lab=AZF}
-C {lab_pin.sym} 760 390 0 0 {name=l31 sig_type=std_logic lab=XM}
-C {lab_pin.sym} 760 360 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {as MN3} 680 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 360 0 0 {name=MP4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 330 0 0 {name=l33 sig_type=std_logic lab=FM}
-C {lab_pin.sym} 1040 360 0 0 {name=l34 sig_type=std_logic lab=AZFB}
-C {lab_pin.sym} 1080 390 0 0 {name=l35 sig_type=std_logic lab=XM}
-C {lab_pin.sym} 1080 360 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {PMOS twice the NMOS width for an even on-resistance} 1000 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 360 0 0 {name=MN5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1400 330 0 0 {name=l37 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 1360 360 0 0 {name=l38 sig_type=std_logic lab=AZC}
-C {lab_pin.sym} 1400 390 0 0 {name=l39 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 1400 360 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {coarse tap: as the fine tap switch} 1320 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 360 0 0 {name=MP5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 330 0 0 {name=l41 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 1680 360 0 0 {name=l42 sig_type=std_logic lab=AZCB}
-C {lab_pin.sym} 1720 390 0 0 {name=l43 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 1720 360 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {PMOS twice the NMOS width for an even on-resistance} 1640 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 620 0 0 {name=MN6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 590 0 0 {name=l45 sig_type=std_logic lab=CM}
-C {lab_pin.sym} 80 620 0 0 {name=l46 sig_type=std_logic lab=AZC}
-C {lab_pin.sym} 120 650 0 0 {name=l47 sig_type=std_logic lab=XM}
-C {lab_pin.sym} 120 620 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {as MN5} 40 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 620 0 0 {name=MP6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 590 0 0 {name=l49 sig_type=std_logic lab=CM}
-C {lab_pin.sym} 400 620 0 0 {name=l50 sig_type=std_logic lab=AZCB}
-C {lab_pin.sym} 440 650 0 0 {name=l51 sig_type=std_logic lab=XM}
-C {lab_pin.sym} 440 620 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {PMOS twice the NMOS width for an even on-resistance} 360 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 620 0 0 {name=M1 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 590 0 0 {name=l53 sig_type=std_logic lab=OM}
-C {lab_pin.sym} 720 620 0 0 {name=l54 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 760 650 0 0 {name=l55 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 760 620 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {2u/0.2u: small gate beside C1, 0.2u for output resistance} 680 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 620 0 0 {name=M2 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 590 0 0 {name=l57 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 1040 620 0 0 {name=l58 sig_type=std_logic lab=GM}
-C {lab_pin.sym} 1080 650 0 0 {name=l59 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1080 620 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {matches M1} 1000 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 620 0 0 {name=M3 l=1u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1400 590 0 0 {name=l61 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1360 620 0 0 {name=l62 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1400 650 0 0 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 620 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {eight bias units as fingers, 40 uA: fine auto-zero settles in 1.8 ns} 1320 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 620 0 0 {name=M4 l=1u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 590 0 0 {name=l65 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1680 620 0 0 {name=l66 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1720 650 0 0 {name=l67 sig_type=std_logic lab=OM}
-C {lab_pin.sym} 1720 620 0 0 {name=l68 sig_type=std_logic lab=VDD}
-T {three bias units, 15 uA: three quarters of the branch bypass R1} 1640 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 880 0 0 {name=M5 l=1u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 850 0 0 {name=l69 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 80 880 0 0 {name=l70 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 120 910 0 0 {name=l71 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 120 880 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {matches M4} 40 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 880 0 0 {name=R1 w=0.5u l=97u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 850 0 0 {name=l73 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 910 0 0 {name=l74 sig_type=std_logic lab=OM}
-T {50 kohm at 5 uA: 0.25 V drop, output near 0.8 V at 1.08 V} 360 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 740 880 0 0 {name=R2 w=0.5u l=97u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 740 850 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 740 910 0 0 {name=l76 sig_type=std_logic lab=OP}
-T {matches R1} 680 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 880 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 850 0 0 {name=l77 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 1040 880 0 0 {name=l78 sig_type=std_logic lab=AZB}
-C {lab_pin.sym} 1080 910 0 0 {name=l79 sig_type=std_logic lab=OM}
-C {lab_pin.sym} 1080 880 0 0 {name=l80 sig_type=std_logic lab=VDD}
-T {auto-zero 2u: PMOS alone, the gate sits near 0.8 V to 0.95 V} 1000 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 880 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1400 850 0 0 {name=l81 sig_type=std_logic lab=GM}
-C {lab_pin.sym} 1360 880 0 0 {name=l82 sig_type=std_logic lab=AZB}
-C {lab_pin.sym} 1400 910 0 0 {name=l83 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 1400 880 0 0 {name=l84 sig_type=std_logic lab=VDD}
-T {matches M6} 1320 930 0 0 0.2 0.2 {}
+T {------------------------------------------------------------} -400 -620 0 0 0.3 0.3 {}
+T {bedsa_preamp.sch   auto-zeroed comparator preamplifier} -400 -590 0 0 0.3 0.3 {}
+T {------------------------------------------------------------} -400 -560 0 0 0.3 0.3 {}
+T {In auto-zero each input device is tied to its own drain, so C1 and C2 hold the pair offset.} -400 -520 0 0 0.25 0.25 {}
+T {The switches are single NMOS devices on bootstrapped (TRKP, TRKM) and boosted (AZFP to AZCM) lines.} -400 -495 0 0 0.25 0.25 {}
+N 120 -70 280 -70 {lab=XP}
+N 280 -70 440 -70 {lab=XP}
+N 440 -70 560 -70 {lab=XP}
+N 560 -10 740 -10 {lab=GP}
+N 740 -10 880 -10 {lab=GP}
+N 740 -120 740 -10 {lab=GP}
+N 740 -180 740 -200 {lab=OM}
+N 740 -200 920 -200 {lab=OM}
+N 920 -270 920 -200 {lab=OM}
+N 920 -200 920 -40 {lab=OM}
+N 920 -200 1000 -200 {lab=OM}
+N 1000 -270 1000 -200 {lab=OM}
+N 1000 -200 1060 -200 {lab=OM}
+N 120 330 280 330 {lab=XM}
+N 280 330 440 330 {lab=XM}
+N 440 330 560 330 {lab=XM}
+N 560 390 1240 390 {lab=GM}
+N 1240 390 1240 -10 {lab=GM}
+N 1140 -120 1140 -10 {lab=GM}
+N 1140 -10 1240 -10 {lab=GM}
+N 1240 -10 1280 -10 {lab=GM}
+N 1140 -180 1140 -220 {lab=OP}
+N 1140 -220 1320 -220 {lab=OP}
+N 1320 -270 1320 -220 {lab=OP}
+N 1320 -220 1320 -40 {lab=OP}
+N 1320 -220 1420 -220 {lab=OP}
+N 1420 -270 1420 -220 {lab=OP}
+N 1420 -220 1480 -220 {lab=OP}
+N 920 20 920 60 {lab=TAIL}
+N 920 60 1120 60 {lab=TAIL}
+N 1120 60 1320 60 {lab=TAIL}
+N 1320 20 1320 60 {lab=TAIL}
+N 1120 60 1120 90 {lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=MN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -130 0 1 {name=l1 lab=INP}
+C {lab_pin.sym} 80 -100 0 0 {name=l2 lab=TRKP}
+C {lab_pin.sym} 120 -100 0 1 {name=l3 lab=VSS}
+T {track: 0.15u, 3 kohm is ample and the} 20 -200 0 0 0.2 0.2 {}
+T {injection mismatch stays near 0.1 mV} 20 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -100 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -130 0 1 {name=l4 lab=FP}
+C {lab_pin.sym} 240 -100 0 0 {name=l5 lab=AZFP}
+C {lab_pin.sym} 280 -100 0 1 {name=l6 lab=VSS}
+T {fine tap 1u: one boosted line a side,} 200 -40 0 0 0.2 0.2 {}
+T {settles XP in 1.75 ns at ss_cold} 200 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 0 {name=MN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -130 0 1 {name=l7 lab=CP}
+C {lab_pin.sym} 400 -100 0 0 {name=l8 lab=AZCP}
+C {lab_pin.sym} 440 -100 0 1 {name=l9 lab=VSS}
+T {coarse tap: as MN3} 380 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 560 -40 2 0 {name=C1 model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
+T {45 fF, top plate on GP: keeps two} 580 -80 0 0 0.2 0.2 {}
+T {thirds of the input against the gate load} 580 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -150 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 -150 0 0 {name=l10 lab=AZB}
+C {lab_pin.sym} 740 -150 0 1 {name=l11 lab=VDD}
+T {auto-zero 2u PMOS: GP sits near 0.85 V} 600 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -10 0 0 {name=M1 l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -10 0 1 {name=l12 lab=VSS}
+T {6u/0.3u: 4 mV pair sigma,} 940 -130 0 0 0.2 0.2 {}
+T {ro for a gain of 7} 940 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=M4 l=1u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 880 -300 0 0 {name=l14 lab=VBP}
+C {lab_pin.sym} 920 -300 0 1 {name=l15 lab=VDD}
+T {nine bias units, 45 uA} 820 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 -300 0 0 {name=R1 w=0.5u l=97u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -330 0 1 {name=l16 lab=VDD}
+T {50 kohm at 5 uA sets the} 1020 -380 0 0 0.2 0.2 {}
+T {output near 0.85 V} 1020 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 -200 0 1 {name=l17 lab=OM}
+C {lab_pin.sym} 880 -10 0 0 {name=l38 lab=GP}
+C {lab_pin.sym} 1280 -10 0 0 {name=l39 lab=GM}
+C {lab_pin.sym} 560 -70 0 1 {name=l40 lab=XP}
+C {lab_pin.sym} 560 330 0 1 {name=l41 lab=XM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=MN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 270 0 1 {name=l18 lab=INM}
+C {lab_pin.sym} 80 300 0 0 {name=l19 lab=TRKM}
+C {lab_pin.sym} 120 300 0 1 {name=l20 lab=VSS}
+T {as MN1} 20 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 300 0 0 {name=MN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 270 0 1 {name=l21 lab=FM}
+C {lab_pin.sym} 240 300 0 0 {name=l22 lab=AZFM}
+C {lab_pin.sym} 280 300 0 1 {name=l23 lab=VSS}
+T {as MN3} 200 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 300 0 0 {name=MN6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 270 0 1 {name=l24 lab=CM}
+C {lab_pin.sym} 400 300 0 0 {name=l25 lab=AZCM}
+C {lab_pin.sym} 440 300 0 1 {name=l26 lab=VSS}
+T {as MN5} 380 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 560 360 2 0 {name=C2 model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
+T {matches C1} 580 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -150 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 -150 0 0 {name=l27 lab=AZB}
+C {lab_pin.sym} 1140 -150 0 1 {name=l28 lab=VDD}
+T {matches M6} 1040 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -10 0 0 {name=M2 l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -10 0 1 {name=l29 lab=VSS}
+T {matches M1} 1340 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=M5 l=1u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -330 0 1 {name=l30 lab=VDD}
+C {lab_pin.sym} 1280 -300 0 0 {name=l31 lab=VBP}
+C {lab_pin.sym} 1320 -300 0 1 {name=l32 lab=VDD}
+T {matches M4} 1240 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1420 -300 0 0 {name=R2 w=0.5u l=97u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1420 -330 0 1 {name=l33 lab=VDD}
+T {matches R1} 1440 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 -220 0 1 {name=l34 lab=OP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=M3 l=1u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 120 0 0 {name=l35 lab=VBN}
+C {lab_pin.sym} 1120 150 0 1 {name=l36 lab=VSS}
+C {lab_pin.sym} 1120 120 0 1 {name=l37 lab=VSS}
+T {20 bias units, 100 uA: fine auto-zero} 1140 150 0 0 0.2 0.2 {}
+T {forgets the held sample at ss_cold} 1140 170 0 0 0.2 0.2 {}
+C {iopin.sym} -380 -420 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -380 -390 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -380 -360 0 0 {name=p3 lab=INP}
+C {ipin.sym} -380 -330 0 0 {name=p4 lab=INM}
+C {ipin.sym} -380 -300 0 0 {name=p5 lab=FP}
+C {ipin.sym} -380 -270 0 0 {name=p6 lab=FM}
+C {ipin.sym} -380 -240 0 0 {name=p7 lab=CP}
+C {ipin.sym} -380 -210 0 0 {name=p8 lab=CM}
+C {ipin.sym} -380 -180 0 0 {name=p9 lab=VBN}
+C {ipin.sym} -380 -150 0 0 {name=p10 lab=VBP}
+C {ipin.sym} -380 -120 0 0 {name=p11 lab=TRKP}
+C {ipin.sym} -380 -90 0 0 {name=p12 lab=TRKM}
+C {ipin.sym} -380 -60 0 0 {name=p13 lab=AZFP}
+C {ipin.sym} -380 -30 0 0 {name=p14 lab=AZFM}
+C {ipin.sym} -380 0 0 0 {name=p15 lab=AZCP}
+C {ipin.sym} -380 30 0 0 {name=p16 lab=AZCM}
+C {ipin.sym} -380 60 0 0 {name=p17 lab=AZB}
+C {opin.sym} -380 90 0 0 {name=p18 lab=OP}
+C {opin.sym} -380 120 0 0 {name=p19 lab=OM}

@@ -1,4 +1,4 @@
-v {xschem version=3.4.4 file_version=1.2}
+v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 320 -80 320 -80 -20 {}
-T {@symname} -60 325 0 0 0.25 0.25 {}
+P 4 5 -80 -20 80 -20 80 300 -80 300 -80 -20 {}
+T {@symname} -60 305 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}
 L 4 100 0 80 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=VDD dir=inout}
@@ -41,23 +41,23 @@ L 4 -100 140 -80 140 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=VBP dir=in}
 T {VBP} -75 135 0 0 0.15 0.15 {}
 L 4 -100 160 -80 160 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=TRK dir=in}
-T {TRK} -75 155 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=TRKP dir=in}
+T {TRKP} -75 155 0 0 0.15 0.15 {}
 L 4 -100 180 -80 180 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=TRKB dir=in}
-T {TRKB} -75 175 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=TRKM dir=in}
+T {TRKM} -75 175 0 0 0.15 0.15 {}
 L 4 -100 200 -80 200 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=AZF dir=in}
-T {AZF} -75 195 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=AZFP dir=in}
+T {AZFP} -75 195 0 0 0.15 0.15 {}
 L 4 -100 220 -80 220 {}
-B 5 -102.5 217.5 -97.5 222.5 {name=AZFB dir=in}
-T {AZFB} -75 215 0 0 0.15 0.15 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=AZFM dir=in}
+T {AZFM} -75 215 0 0 0.15 0.15 {}
 L 4 -100 240 -80 240 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=AZC dir=in}
-T {AZC} -75 235 0 0 0.15 0.15 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=AZCP dir=in}
+T {AZCP} -75 235 0 0 0.15 0.15 {}
 L 4 -100 260 -80 260 {}
-B 5 -102.5 257.5 -97.5 262.5 {name=AZCB dir=in}
-T {AZCB} -75 255 0 0 0.15 0.15 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=AZCM dir=in}
+T {AZCM} -75 255 0 0 0.15 0.15 {}
 L 4 -100 280 -80 280 {}
 B 5 -102.5 277.5 -97.5 282.5 {name=AZB dir=in}
 T {AZB} -75 275 0 0 0.15 0.15 {}

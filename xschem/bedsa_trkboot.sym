@@ -13,18 +13,18 @@ L 4 -80 -10 -80 140 {}
 L 4 80 -10 80 140 {}
 T {@symname} -70 -30 0 0 0.25 0.25 {}
 T {@name} -70 -50 0 0 0.25 0.25 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=A dir=inout}
+B 5 -102.5 7.5 -97.5 12.5 {name=IN dir=in}
 L 7 -100 10 -80 10 {}
-T {A} -75 4 0 0 0.2 0.2 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=B dir=inout}
-L 7 -100 30 -80 30 {}
-T {B} -75 24 0 0 0.2 0.2 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=EN dir=inout}
+T {IN} -75 4 0 0 0.2 0.2 {}
+B 5 97.5 7.5 102.5 12.5 {name=OUT dir=out}
+L 7 80 10 100 10 {}
+T {OUT} 75 4 0 1 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=TRK dir=in}
 L 7 -100 50 -80 50 {}
-T {EN} -75 44 0 0 0.2 0.2 {}
-B 5 -102.5 67.5 -97.5 72.5 {name=ENB dir=inout}
+T {TRK} -75 44 0 0 0.2 0.2 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=TRKB dir=in}
 L 7 -100 70 -80 70 {}
-T {ENB} -75 64 0 0 0.2 0.2 {}
+T {TRKB} -75 64 0 0 0.2 0.2 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=VDD dir=inout}
 L 7 -100 90 -80 90 {}
 T {VDD} -75 84 0 0 0.2 0.2 {}
