@@ -62,6 +62,30 @@ clean:
 	rm -rf $(BUILD)
 
 # ------------------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------------------
+# Switch on-resistance at the slow corners, and each block's shortest bench at
+# the corner crossings. The figures are recorded in doc/crossings.rst.
+
+EXTRA     := signoff/extra/bedsa_extra.toml
+CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs
+CROSSING_BENCHES := bias_startup comparator settling mdac_loop
+
+.PHONY: ron crossings
+
+ron: all
+	for corner in ss_cold ss_hot; do \
+	    signoff sim $(EXTRA) ron --corner $$corner || exit 1; \
+	done
+
+crossings: all
+	for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSINGS); do \
+	        signoff sim $(EXTRA) $$bench --corner $$corner --samples 0 || exit 1; \
+	    done; \
+	done
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 # signoff prints the pending list with its verdict, and only SIGNOFF PASS is a

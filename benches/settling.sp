@@ -106,7 +106,7 @@ xmdac  vdd 0 vinp vinn vcm v03 t6 t10 vbn vbp vop vom
 + p1e p1 p1b ina inab in2 in2b in4 in4b vcma vcmab vcm2 vcm2b vcm4 vcm4b
 + ts2 ts4 th2 th4 d4h d4hb d4l d4lb d2h d2hb d2l d2lb d1h d1hb d1l d1lb d1b d1bb
 + bedsa_mdac
-xcmp  vdd vddd 0 vop vom t3 t5 t6 t7 t8 t9 t10 t11 t13 vbn vbp
+xcmp  vdd vddd 0 vcm vop vom t3 t5 t6 t7 t8 t9 t10 t11 t13 vbn vbp
 + trk trkb azc azcb azf azfb az azb strobe strobeb
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + bedsa_cmpbank
@@ -135,7 +135,7 @@ cq15 q15 0 2f
 * the floating switched-capacitor nodes defeat gmin and source stepping, so the
 * operating point comes from a transient with 1 ns steps over 1 us
 optran 1 1 1 1n 1u 0
-save vop vom
+save vop vom t6 t10
 run
 let vres = v(vop) - v(vom)
 meas tran res_end   find vres at=39.95n
@@ -144,5 +144,18 @@ let error_mv = 1e3*abs(res_end - res_final)
 let final_mv = 1e3*res_final
 echo "residue_error_mv = $&error_mv"
 echo "residue_final_mv = $&final_mv"
+
+* DAC taps at the end of Phi3 against their settled values
+meas tran t10_end   find v(t10) at=39.95n
+meas tran t10_final find v(t10) at=79.95n
+meas tran t6_end    find v(t6)  at=39.95n
+meas tran t6_final  find v(t6)  at=79.95n
+let tap10_mv = 1e3*abs(t10_end - t10_final)
+let tap6_mv  = 1e3*abs(t6_end - t6_final)
+let tap_error_mv = tap10_mv
+if tap6_mv > tap10_mv
+  let tap_error_mv = tap6_mv
+end
+echo "tap_error_mv = $&tap_error_mv"
 .endc
 .end

@@ -8,6 +8,8 @@
 + D4H D4HB D4L D4LB D2H D2HB D2L D2LB D1H D1HB D1L D1LB
 + D1B D1BB TRK TRKB AZC AZCB AZF AZFB AZ AZB STROBE STROBEB
 
+* The strobe and auto-zero lines carry fifteen latch tails and eighteen PMOS
+* gates, so they take the strong driver.
 xp1e    C0   P1E    P1EB    VDDD VSS bedsa_drv
 xp1     C1   P1     P1B     VDDD VSS bedsa_drv
 xina    C2   INA    INAB    VDDD VSS bedsa_drv
@@ -30,7 +32,7 @@ xd1b    C18  D1B    D1BB    VDDD VSS bedsa_drv
 xtrk    C19  TRK    TRKB    VDDD VSS bedsa_drv
 xazc    C20  AZC    AZCB    VDDD VSS bedsa_drv
 xazf    C21  AZF    AZFB    VDDD VSS bedsa_drv
-xaz     C22  AZ     AZB     VDDD VSS bedsa_drv
-xstrobe C23  STROBE STROBEB VDDD VSS bedsa_drv
+xaz     C22  AZ     AZB     VDDD VSS bedsa_drvs
+xstrobe C23  STROBE STROBEB VDDD VSS bedsa_drvs
 
 .ends bedsa_drivers

@@ -43,37 +43,37 @@ C {lab_pin.sym} -20 400 0 0 {name=l19 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 400 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {falls after IN has already turned the NAND off} 50 390 0 0 0.2 0.2 {}
 T {Output gates} 800 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M5 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l21 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 820 -170 0 0 {name=l22 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 780 -200 0 0 {name=l23 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 820 -200 0 0 {name=l24 sig_type=std_logic lab=VDDD}
-T {OUTB rise into 50 fF and the OUT fall start at once after IN falls} 850 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {OUTB rise at once after IN falls, small so IN's edge kicks OUTB little} 850 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=l25 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 820 -70 0 0 {name=l26 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 780 -100 0 0 {name=l27 sig_type=std_logic lab=D}
 C {lab_pin.sym} 820 -100 0 0 {name=l28 sig_type=std_logic lab=VDDD}
-T {only holds OUTB high while D is low} 850 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M7 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds OUTB at VDDD against the kick of IN while D is low} 850 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l29 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 820 30 0 0 {name=l30 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 780 0 0 0 {name=l31 sig_type=std_logic lab=D}
 C {lab_pin.sym} 820 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {late input next to OUTB, stack gives an OUTB fall below 100 ps} 850 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M8 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l33 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 820 130 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 100 0 0 {name=l35 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 820 100 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {as M7} 850 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=M9 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=M9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 220 0 0 {name=l37 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 820 280 0 0 {name=l38 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 780 250 0 0 {name=l39 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 820 250 0 0 {name=l40 sig_type=std_logic lab=VDDD}
-T {OUT rise below 100 ps into 50 fF at ss_hot} 850 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 350 0 0 {name=M10 l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {OUT rise below 100 ps into 20 fF of booster and switch gates at ss} 850 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 350 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 320 0 0 {name=l41 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 820 380 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 350 0 0 {name=l43 sig_type=std_logic lab=OUTB}
