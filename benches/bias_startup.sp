@@ -25,7 +25,7 @@ rcmb   vcm_b vcm 0.1
 * Bias with its OTA load
 * ------------------------------------------------------------------------------
 xbias  vdd 0 vbn vbp v03 bedsa_bias
-xota   vdda 0 v03 v03 vop vom vdda 0 vcm vbn vbp bedsa_ota
+xota   vdda 0 v03 v03 vop vom vdda vdda vbn vbp bedsa_ota
 rop    vop vcm 1k
 rom    vom vcm 1k
 

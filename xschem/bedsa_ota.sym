@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 230 80 230 {}
-L 4 -80 -10 -80 230 {}
-L 4 80 -10 80 230 {}
+L 4 -80 210 80 210 {}
+L 4 -80 -10 -80 210 {}
+L 4 80 -10 80 210 {}
 T {@symname} -70 -30 0 0 0.25 0.25 {}
 T {@name} -70 -50 0 0 0.25 0.25 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=VDD dir=inout}
@@ -34,15 +34,12 @@ T {VOM} -75 104 0 0 0.2 0.2 {}
 B 5 -102.5 127.5 -97.5 132.5 {name=P1 dir=in}
 L 7 -100 130 -80 130 {}
 T {P1} -75 124 0 0 0.2 0.2 {}
-B 5 -102.5 147.5 -97.5 152.5 {name=P1B dir=in}
+B 5 -102.5 147.5 -97.5 152.5 {name=P1H dir=in}
 L 7 -100 150 -80 150 {}
-T {P1B} -75 144 0 0 0.2 0.2 {}
-B 5 -102.5 167.5 -97.5 172.5 {name=VCM dir=in}
+T {P1H} -75 144 0 0 0.2 0.2 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=VBN dir=in}
 L 7 -100 170 -80 170 {}
-T {VCM} -75 164 0 0 0.2 0.2 {}
-B 5 -102.5 187.5 -97.5 192.5 {name=VBN dir=in}
+T {VBN} -75 164 0 0 0.2 0.2 {}
+B 5 -102.5 187.5 -97.5 192.5 {name=VBP dir=in}
 L 7 -100 190 -80 190 {}
-T {VBN} -75 184 0 0 0.2 0.2 {}
-B 5 -102.5 207.5 -97.5 212.5 {name=VBP dir=in}
-L 7 -100 210 -80 210 {}
-T {VBP} -75 204 0 0 0.2 0.2 {}
+T {VBP} -75 184 0 0 0.2 0.2 {}
