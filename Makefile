@@ -13,7 +13,7 @@ export PDK_ROOT PDK
 
 .PHONY: all netlists logic phases clean
 
-all: netlists logic phases
+all: netlists logic phases layout
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -60,6 +60,25 @@ $(PHASES): benches/phases.py benches/phases_tb.sv logic/bedsa_sequencer.sv
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# The MDAC core is drawn by one Magic script. The GDS stays in build/; the PNG in
+# doc/ is made from it by layout/render.py.
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-png
+
+layout: $(BUILD)/layout/bedsa_mdac.gds
+
+$(BUILD)/layout/bedsa_mdac.gds: layout/bedsa_mdac.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bedsa_mdac.tcl </dev/null
+	@test -s $@ || { echo "no GDS from layout/bedsa_mdac.tcl" >&2; exit 1; }
+
+layout-png: $(BUILD)/layout/bedsa_mdac.gds
+	GDS=$< PNG=doc/mdac_layout.png WIDTH=1100 HEIGHT=750 klayout -zz -r layout/render.py
 
 # ------------------------------------------------------------------------------
 # Runs outside CI
