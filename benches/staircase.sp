@@ -35,10 +35,10 @@ binn   inn_s   0  v = 0.6 - v(stair)*{fs}/2
 rinn   inn_s   vinn 50
 
 * clock, reset and gain
-* The clock is a 1 GHz sine, as converters are clocked on the bench, rising
-* through VDDD/2 at 0.525 ns. A pulse source forces four breakpoints every
-* nanosecond and took twice the CPU time for the same codes.
-vclk   clk_s   0  sin({vddd/2} {vddd/2} 1G 0 0 171)
+* A sine clock needs half the CPU time, but without breakpoints at its edges
+* the analog solver rejects steps after Icarus has moved on, and the
+* co-simulation reports time reversals. The pulse clock stays.
+vclk   clk_s   0  pulse(0 {vddd} 0.5n 50p 50p 450p 1n)
 rclk   clk_s   clk 50
 vrst   rst_s   0  pwl(0 0 200n 0 200.05n {vddd})
 rrst   rst_s   rst_n 50
@@ -66,7 +66,7 @@ cdv dvalid 0 5f
 * loops settle in the 200 ns that RST_N is held low, which the first runs showed
 * they need. Only the off-chip VCM capacitor starts charged. RST_N rises halfway
 * between clock edges. Trapezoidal integration gives the codes of gear at
-* reltol 1e-4 in a quarter of its time; a looser trtol than 7 does not.
+* reltol 1e-4; a looser trtol than 7 does not.
 .options method=trap reltol=1e-3
 .ic v(vcm_b)=0.6 v(vcm)=0.6
 
@@ -75,13 +75,13 @@ save dout5 dout4 dout3 dout2 dout1 dout0 dvalid stair gainref
 save vdd_s vddd_s vrefp_s vrefn_s vcm_s i(vdd) i(vddd) i(vrefp) i(vrefn) i(vcm)
 
 * staircase of 96 steps over the full scale at the MDAC output, one step a
-* conversion from the third conversion after reset, whose code is the first that
+* conversion from the eighth conversion after reset, whose code is the first that
 * DVALID marks, each step changing at slot 11.5, well clear of the sampling edge
 let steps = 96
 let wave = vector(4*steps)
 let k = 0
 while k < steps
-  let at = 232e-9 + k*20e-9
+  let at = 332e-9 + k*20e-9
   let wave[4*k] = at
   let wave[4*k+2] = at + 50e-12
   let wave[4*k+3] = (k + 0.5)/steps - 0.5
@@ -96,11 +96,11 @@ let wave[0] = 0
 let wave[1] = wave[3]
 alter @vstair[pwl] = wave
 set xtrtol=7
-tran 0.5n 2166n uic
+tran 0.5n 2266n uic
 
 * supply and reference power over the converting part
 let supplied = -(v(vdd_s)*i(vdd) + v(vddd_s)*i(vddd) + v(vrefp_s)*i(vrefp) + v(vrefn_s)*i(vrefn) + v(vcm_s)*i(vcm))
-meas tran supplied_avg avg supplied from=240n to=2160n
+meas tran supplied_avg avg supplied from=340n to=2260n
 let analog_mw = 1e3*supplied_avg
 echo "analog_power_mw = $&analog_mw"
 

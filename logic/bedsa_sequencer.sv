@@ -19,6 +19,7 @@ module bedsa_sequencer (
 );
 
     localparam int LAST_SLOT = 19;
+    localparam int BLANK     = 8;
 
     // Control bit positions
     localparam int P1E = 0,  P1 = 1,   IN_A = 2,  IN_2 = 3,  IN_4 = 4,  VCM_A = 5;
@@ -32,7 +33,7 @@ module bedsa_sequencer (
 
     logic [4:0]  slot, slot_next;
     logic [1:0]  gain_held, gain_next;
-    logic [1:0]  results_seen;
+    logic [3:0]  results_seen;
     logic [23:0] c_next;
 
     assign slot_next = (slot == LAST_SLOT[4:0]) ? 5'd0 : slot + 5'd1;
@@ -102,25 +103,25 @@ module bedsa_sequencer (
         else if (slot_next == 5'd2)
             fine <= fine_count;
 
-    // Output code at the edge that starts slot 3. The results of the first
-    // two conversions after reset are dropped, because the bias and the OTA
-    // have not settled yet.
+    // Output code at the edge that starts slot 3. The first BLANK results after
+    // reset are dropped, because the boosted lines, the offset storage and the
+    // common-mode loop take that long to settle from reset.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
-            results_seen <= 2'd0;
-        else if (slot_next == 5'd3 && results_seen != 2'd3)
-            results_seen <= results_seen + 2'd1;
+            results_seen <= 4'd0;
+        else if (slot_next == 5'd3 && results_seen != BLANK[3:0])
+            results_seen <= results_seen + 4'd1;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             dout <= 6'd0;
-        else if (slot_next == 5'd3 && results_seen == 2'd3)
+        else if (slot_next == 5'd3 && results_seen == BLANK[3:0])
             dout <= code;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             dvalid <= 1'b0;
         else
-            dvalid <= slot_next == 5'd3 && results_seen == 2'd3;
+            dvalid <= slot_next == 5'd3 && results_seen == BLANK[3:0];
 
 endmodule
