@@ -55,7 +55,8 @@ let off    = abs(unit - final) gt 0.05 * final
 let early  = time lt 5.9e-6
 let index  = vector(length(time))
 let last   = vecmax(off * early * index)
-if last ge floor(5.8e-6 / dt)
+* a bias stuck at zero current is also within 5% of its final value
+if last ge floor(5.8e-6 / dt) or final lt 1e-6
   echo "startup_us = 100"
 else
   let startup_us = 1e6 * time[last + 1]

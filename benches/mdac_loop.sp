@@ -491,6 +491,9 @@ while loops lt 2
     let w = log10(mag[cross]) / (log10(mag[cross]) - log10(mag[cross + 1]))
     let fc_mhz = 1e-6 * 10^(log10(freq[cross]) + w * (log10(freq[cross + 1]) - log10(freq[cross])))
     let margin = 180 + phase[cross] + w * (phase[cross + 1] - phase[cross])
+    * The unwrapped phase can gain a full turn below 1 MHz, where the DC
+    * paths shape the loop, so the margin is taken modulo 360 degrees.
+    let margin = margin - 360 * floor((margin + 180) / 360)
   end
   if loops eq 0
     echo "dm_loop_gain_db = $&gain_db"

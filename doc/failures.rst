@@ -157,3 +157,167 @@ The first whole-converter runs met the failures below.
        early, and the steps were placed one conversion early.
      - RST_N rises halfway between edges, and the steps follow the first
        code that DVALID marks.
+
+2. Failures met on the way to the corners
+=========================================
+
+The failures below were met while the transmission gates were replaced, the
+OTA offset storage was added and the benches were reworked. Figures are from
+the schematic at the corner named.
+
+2.1 Switches and boosters
+-------------------------
+
+The boosted lines and the bootstraps met the failures in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first booster left its line at VDD (1.21 V at tt, 50 fF).
+     - INB fell before IN rose, so the CB bottom floated when CB met the
+       line and was kicked to -0.49 V, and the recharge PMOS returned the
+       lift charge to VDD.
+     - MN1D, on a delayed inverse of IN, holds the bottom through the kick,
+       and the lift goes only through MN4, gated by the line.
+   * - An early lift device gated by IN made the line 1.7 ns late at
+       ss_cold.
+     - As the CB bottom rose, the device lost its drive, so MP2's gate could
+       not fall.
+     - The early lift was removed.
+   * - The delay inverter's node reached 1.67 V at ff_cold.
+     - IN edges coupled into it through a 0.3u/2u NMOS.
+     - A minimum inverter into a cap_cmim.
+   * - The input bootstrap's CB bottom was pulled to -0.32 V at ff_cold.
+     - The same floating-bottom kick as in the booster.
+     - MAD on a delayed EN.
+   * - The booster's CB bottom still kicked 0.14 V below ground at ff_cold,
+       so MN5 saw 1.45 V between gate and source.
+     - MN1D (3u) was too weak for the charge that CB hands to the line.
+     - MN1D 8u.
+   * - The phase drivers overshot both rails by 0.14 to 0.17 V.
+     - Sized for transmission-gate loads of 50 fF, they now drive a few
+       booster gates, and a fast IN edge kicked OUTB through M5 and M8 while
+       only the 0.5u keeper M6 held it.
+     - A light driver (M5 4u, M6 2u, output 3u/2u) for the boosted and
+       switch lines, and a strong one (``bedsa_drvs``) for STROBE and AZ.
+   * - One booster on each tap line left it at VDD + 0.36 V, and the fine
+       auto-zero left 2.2 to 3.0 mV of systematic offset at ss_cold.
+     - Eighteen 1u tap switches and the wire on one booster.
+     - One booster for each side of each tap line.
+
+2.2 OTA
+-------
+
+The offset storage and the new common-mode feedback met the failures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With diode-connected loads in Phi1 the zero-input residue read -18
+       and +19 mV on two seeds.
+     - The first stage showed about 2.7 times its offset in Phi1, and the
+       second stage drove that against the output reset.
+     - SC2 shorts the cascode sources in Phi1, and the loads are cascoded.
+   * - About 0.5 mV of offset was left after storage.
+     - The first-stage level moved between Phi1 and Phi2 at a first-stage
+       gain of about 10.
+     - MK cascodes and longer MR devices.
+   * - The output common mode sat 24 to 47 mV low.
+     - The load-gate switch put 2.2 mV onto GP, and the CMFB steering was
+       weak.
+     - 0.3u switch and 860 fF hold capacitor.
+   * - The common mode rose by 41 mV after MCS was widened.
+     - MCS's gate capacitance cut the Ccm divider on CMC to 0.4.
+     - MCS back to 8u, Ccm 40 fF.
+   * - VREF drifted by tens of mV.
+     - Charge sharing from the CMC reset on 200 fF behind 60 kohm.
+     - CVR 600 fF.
+   * - The loop bench's operating point was wrong.
+     - The boosters' capacitor tops float at DC, so the bottom-plate
+       switches were off, and 1 Gohm pins let leakage move the nodes.
+     - The bench pins the booster tops, with 10 Mohm paths.
+   * - The common-mode loop gain never crossed unity.
+     - The product of forward and return ratios counted the Ccm
+       feed-through as gain.
+     - The Blackman return ratio of the transconductance.
+
+2.3 Comparators
+---------------
+
+The comparator bank met the failures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The offset followed the held sample at ss_cold (+1.97 mV for +0.3 V,
+       -1.97 mV for -0.3 V, without mismatch).
+     - The 1.75 ns fine auto-zero started from a 310 mV swing on GP-GM and
+       settled with 0.26 ns at a 40 uA tail.
+     - 100 uA tail. This was the systematic offset at ss_hot.
+   * - Only 0.32 of the input reached GP with 12 fF input capacitors.
+     - The pair's gate and Miller capacitance.
+     - 45 fF with a 6u pair. The spread on eight seeds at ss_cold fell from
+       2.66 to 2.31 mV.
+   * - A larger latch raised the systematic offset to 1.8 mV without a
+       smaller spread.
+     - Its own mismatch and load.
+     - Dropped.
+   * - A seeded comparator run took 160 CPU seconds.
+     - A 97-conversion trip-point staircase, and an operating point from
+       floating preamplifier inputs.
+     - Bisection over 8 one-conversion probes, each run starting inside
+       auto-zero: about 29 s.
+   * - The decision-time measure failed after ``reset``.
+     - Vectors made after an analysis vanish at ``reset``.
+     - Every loop variable is declared before the first analysis.
+
+2.4 Whole converter and benches
+-------------------------------
+
+The whole-converter runs and the benches met the failures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A staircase took 32 CPU minutes.
+     - The pulse clock forces four breakpoints every nanosecond, each
+       followed by steps of a few ps.
+     - Not fixed. A 1 GHz sine clock with trapezoidal integration cut a
+       360 ns slice of the first cut from 257 s to 135 s with the same codes
+       as gear at reltol 1e-4 (584 s), but the co-simulation then reported
+       time reversals, which void a run. Trapezoidal integration with the
+       pulse clock gives 243 s, so the staircase stays far over 15 minutes.
+   * - Trapezoidal integration with trtol 14 moved the first codes by one.
+     - Too loose a truncation error.
+     - trtol stays at 7.
+   * - Codes 0 and 63 sat 0.6 LSB inward at tt (first cut).
+     - The DAC step was 2.2% short (1.4% with ideal taps, the rest from tap
+       error at the end of Phi3), the fine auto-zero sampled taps still
+       9 to 11 mV off after the auto-zero kick, the preamplifiers carried
+       the held sample into Phi3, and the held sample was 1% low.
+     - Decoupled taps and faster preamplifiers (this cut); the DAC and the
+       OTA gain are still open.
+   * - The first seven conversions after reset were wrong at tt.
+     - Lines that are high through reset are never boosted, and the offset
+       storage and common-mode loop need several conversions after reset.
+     - DVALID stays low for eight conversions after reset.
+   * - The bias start-up figure read 1.0 us with a bias stuck at zero
+       current.
+     - A dead bias is also within 5% of its final value.
+     - The bench fails a unit current below 1 uA.

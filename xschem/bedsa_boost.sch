@@ -89,10 +89,10 @@ T {Minimum device into CD: INBD falls over 0.1 to 0.4 ns} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=MN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 250 0 0 {name=l4 lab=INB}
 C {lab_pin.sym} 220 250 2 1 {name=l5 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 250 0 0 {name=MN1D l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 250 0 0 {name=MN1D l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 250 2 1 {name=l6 lab=VSS}
 T {CB bottom to ground while off. MN1 (2u) leads at turn-off,
-MN1D (3u) lags at turn-on and takes the kick when CB meets the line.} 180 300 0 0 0.2 0.2 {}
+MN1D (8u, since 3u let BOT kick 0.14 V below ground at ff_cold) lags at turn-on and takes the kick when CB meets the line.} 180 300 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CB model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 T {13u x 13u, about 260 fF: VDD + 0.45 V at 20 fF, ss_cold} 520 -30 0 0 0.2 0.2 {}
