@@ -16,6 +16,7 @@ BEDSA MDAC residue settling at gain 4
 .param s2   = {min(1, floor(gain/2))}
 .param s4   = {floor(gain/4)}
 .param vh   = 0.394
+.csparam vh = {vh}
 .param vind = {vh/gain}
 
 * supplies and references
@@ -142,6 +143,12 @@ meas tran res_end   find vres at=39.95n
 meas tran res_final find vres at=79.95n
 let error_mv = 1e3*abs(res_end - res_final)
 let final_mv = 1e3*res_final
+* A dead or railed OTA settles perfectly to the wrong residue, so a final value
+* more than 20 mV from Vh - 300 mV fails the row.
+let expected_mv = 1e3*(vh - 0.3)
+if abs(final_mv - expected_mv) gt 20
+  let error_mv = 1000
+end
 echo "residue_error_mv = $&error_mv"
 echo "residue_final_mv = $&final_mv"
 

@@ -176,3 +176,112 @@ as built.
      - medium
      - As R4.
      - ``power``
+
+4. Findings on the first cut
+============================
+
+The first whole-converter cut was read as netlists, benches and run figures,
+and the cases below were found. Figures are from the schematic. A row marked
+pending names the entry of ``signoff/pending`` that keeps it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - Mid-rail transmission gates at the slow corners. At ss_cold the VCM,
+       DAC, output-reset, tap and track gates reach 10 to 30 kohm, no
+       comparator decides, the residue is 35.3 mV off and the staircase 20.2
+       LSB.
+     - high
+     - No transmission gate between 0.4 and 0.8 V. Each such switch is one
+       NMOS device (``bedsa_bsw``): signal-following bootstraps for the input
+       and track switches (``bedsa_bootsw``, ``bedsa_trkboot``), a boosted
+       line for each fixed-level control line (``bedsa_boost``, charged from
+       VDD and VCM), plain NMOS at V03. Every comparator now decides at
+       ss_cold.
+     - slow-corner rows, ``device_stress``, ``metastability``, ``make ron``
+   * - R17
+     - Codes 0 and 63 are 1.17 LSB off at tt at every gain.
+     - high
+     - Traced on the first cut to a DAC step 2.2% short, fine auto-zero taps
+       9 to 11 mV off after the auto-zero kick, preamplifier memory of the
+       held sample and a held sample 1% low. The new comparators reach codes
+       0 and 63 within 0.5 LSB, but fine codes 3 and 6 are 0.83 LSB off and
+       the row is still missed.
+     - ``staircase_typical``, pending
+   * - R18
+     - CI time with a separate model staircase.
+     - high
+     - The lock takes the agreement from the staircase run itself. The
+       staircase is still about 37 CPU minutes.
+     - pending ``staircase_cpu``
+   * - R19
+     - The phase margin from the overshoot of a small step reads 74.9 deg for
+       any loop without overshoot.
+     - medium
+     - Loop gain in AC from a checked operating point at gain 1 with the
+       comparator load, as the Blackman return ratio of the OTA's
+       transconductance from two shunt injections. The step stays as a cross-
+       check.
+     - ``phase_margin``, ``cm_phase_margin``
+   * - R20
+     - The OTA offset is not stored.
+     - high
+     - The first-stage loads are auto-zeroed in Phi1 and hold their gate
+       voltage on 860 fF. A 20-seed run gives 5.5 mV sigma at the output, not
+       yet inside 6.25 mV for every seed.
+     - ``residue_offset``, pending
+   * - R21
+     - The held output common mode sits 78 mV below VCM at tt.
+     - medium
+     - A switched-capacitor CMFB reset to VREF in Phi1: -4.2 mV at tt, -3.1
+       mV at ss_cold. It collapses at ss_hot.
+     - ``output_common_mode``, pending
+   * - R22
+     - Block benches drive the switches from hand-typed copies of the timing.
+     - medium
+     - ``benches/phases.py`` writes the sequencer's controls, simulated in
+       Icarus, as the subcircuit ``bedsa_phases`` for every gain and coarse
+       code, with a hold and a start offset. No block bench uses it yet.
+     - ``tests/test_phases.py``, pending ``bench_phases``
+   * - R23
+     - The leaf schematics are grids of net labels, and two are written by a
+       program.
+     - low
+     - The new cells and the preamplifier are drawn as circuits, the OTA is
+       hand-written and no longer generated. The bias, latch, interpolation,
+       drivers and array are still label grids.
+     - later work
+   * - R24
+     - The DAC draws its charge from taps 10 and 6.
+     - high
+     - Measured: the taps are 3.2 to 3.9 mV off at the end of Phi3, set
+       mostly by the comparator auto-zero kicks and the ladder's slow mode. A
+       larger decoupling made the residue worse. Boosters take no charge from
+       the taps.
+     - ``settling.tap_error_mv``, pending ``tap_error``
+   * - R25
+     - CPU time of six staircases and the extraction.
+     - medium
+     - Trapezoidal integration. A sine clock halved the time but made the
+       co-simulation report time reversals, so the pulse clock stays.
+     - pending ``staircase_cpu``
+   * - R26
+     - Codes flagged valid before the converter has settled after reset.
+     - medium
+     - DVALID stays low for eight conversions after reset, since the first
+       seven read wrong at tt. A bias-ready signal or a datasheet rule for
+       RST_N after power-up comes with the logic rework.
+     - staircase rows, pending ``first_conversions``
+   * - R27
+     - The fine thermometer count sits inside the strobe-to-capture window.
+     - medium
+     - Not changed yet. The count moves after the capture register with the
+       logic's testbench and flow.
+     - pending ``logic_flow``
