@@ -311,8 +311,8 @@ The whole-converter runs and the benches met the failures below.
        error at the end of Phi3), the fine auto-zero sampled taps still
        9 to 11 mV off after the auto-zero kick, the preamplifiers carried
        the held sample into Phi3, and the held sample was 1% low.
-     - Decoupled taps and faster preamplifiers (this cut); the DAC and the
-       OTA gain are still open.
+     - Partly. With the new comparators codes 0 and 63 are within 0.5 LSB
+       at tt, but the DAC step, the tap error and the OTA gain are open.
    * - The first seven conversions after reset were wrong at tt.
      - Lines that are high through reset are never boosted, and the offset
        storage and common-mode loop need several conversions after reset.
