@@ -68,16 +68,16 @@ core is not.
 
 ## 4. Figures
 
-The table below gives each row with its limit and its figures. Unless a cell
-says otherwise, the figures come from `signoff sim signoff/bedsa.toml BENCH`
-at the four corners, run once on this design (schematic). Corners are tt
+The table below gives each row with its limit and its figures. They come from
+one `.ci/run` (that is, `make test` and `signoff run signoff/bedsa.toml`) in a
+clean clone of this cut, on the schematic, unless a note says otherwise. Corners are tt
 (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold
 (1.32 V, -20 C).
 
 | Row                 | Limit          | tt       | ss_hot   | ss_cold  | ff_cold  | Status |
 |---------------------|----------------|----------|----------|----------|----------|--------|
-| staircase_gain4     | <= 1 LSB       | 1.17 (note 1) | not run | not run | not run | missed |
-| staircase_typical   | <= 1 LSB       | 1.17 at gain 4 (note 1) |  |  |   | missed |
+| staircase_gain4     | <= 1 LSB       | 0.83     | 29.5     | 15.5     | 0.50     | missed |
+| staircase_typical   | <= 1 LSB       | 2.17 at gain 1, 1.50 at gain 2, 0.83 at gain 4 |  |  |   | missed |
 | power               | <= 5 mW        | not given (note 2) |  |  |         | open   |
 | residue_settling    | <= 4 mV        | 1.49     | OTA collapsed (note 3) | OTA railed (note 3) | 0.26 | missed |
 | phase_margin        | >= 55 deg      | 81.5     | no operating point | 77.3 | check failed | missed |
@@ -98,22 +98,23 @@ The project's own rows are listed below with the same runs.
 
 Notes on the figures:
 
-1. From a staircase at tt, gain 4, run with a sine clock that the co-simulation
-   bridge then reported time reversals on, so `signoff` voided the run and the
-   bench went back to the pulse clock. Read by `benches/staircase.py` from that
-   run: codes 0 and 63 within 0.5 LSB, 0.83 LSB at several codes 8N+3 and 8N+6,
-   1.17 LSB at step 78 (code 53). The other corners and gains were not run in
-   this session outside CI.
+1. The staircase figures of the four corners and three gains come from the CI
+   run. At ss_hot and ss_cold the OTA's common mode collapses or rails, so the
+   codes are far off from the first step. The worst codes at tt are step 80
+   (code 54) at gain 4, step 19 (code 11) at gain 2 and step 75 (code 52) at
+   gain 1.
 2. power_mw adds the routed logic's power from the flow's report, which does
-   not exist yet. The simulated supply and reference power was 2.76 mW in the
-   same tt run. The OTA draws 893 uW and the bias and V03 buffer 109 uW
+   not exist yet. The simulated supply and reference power is 2.76 mW at tt,
+   gain 4, in the CI run. The OTA draws 893 uW and the bias and V03 buffer 109 uW
    (bias_startup, tt), the comparator bank 1.25 mW (comparator, tt).
 3. At ss_hot and ss_cold the residue settles to 1.7 and 0 mV instead of
    94 mV, so the bench, which now fails a final value more than 20 mV from
    the expected residue, prints 1000 mV. At tt the final residue is 87.7 mV
    for 94 mV.
-4. From 20 seeds of the first OTA helper run with the project's own
-   mismatch headers at tt, not from `signoff sim --samples 30`.
+4. From 20 seeds run at tt with mismatch model headers outside `signoff`, not
+   from the row's 30 samples. The CI run that made the other figures named the
+   row's gain, which its bench does not read, so the row gave no figure there;
+   the gain was taken off the row afterwards.
 
 Switch on-resistance from `make ron` (schematic, gate lines as built), in ohm
 at ss_cold and ss_hot:
@@ -129,13 +130,16 @@ The fixed-level switches serve 0.55 to 0.65 V only, where they meet 500 ohm;
 their boosted lines stop at VDD + 0.475 V, so they are high at 0.8 V. The V03
 switches (plain NMOS, VDD gate) read 1.3 to 1.4 kohm at 0.3 V.
 
-Staircase CPU time: the pulse-clock staircase is estimated at about 37 CPU
-minutes at one thread at tt, from the 20.5-minute sine-clock run and a
-1.8-times ratio measured between the two clocks on a 360 ns slice of the first
-cut (243 s against 135 s, trapezoidal integration). The first cut took about
-32 minutes with gear integration. That is over the 15-minute aim; the CI run
-of this cut gives the measured figure. The added boosters and bootstraps bring
-about 150 devices to the 940 of the first cut.
+Staircase CPU time: each of the six staircases took 32 to 37 minutes in the
+CI run, wall time with the six staircases and the other benches sharing eight
+cores, so each takes at least about 30 CPU minutes at one thread against the
+15-minute aim. A 1 GHz sine clock halves it, but without breakpoints at the
+clock edges the analog solver rejects steps after Icarus has moved on, the
+co-simulation reports time reversals, and `signoff` voids the run, so the
+pulse clock stays. Trapezoidal integration replaced gear (243 s against 257 s
+on a 360 ns slice of the first cut, the same codes as gear at reltol 1e-4).
+The boosters and bootstraps added about 150 devices to the 940 of the first
+cut. The whole `.ci/run` took 38 minutes on eight cores.
 
 The conversion timing and the comparator coding are given in
 `doc/timing.rst`, the design review in `doc/design_review.rst` and the design
