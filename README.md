@@ -92,11 +92,15 @@ The project's own rows are listed below with the same runs.
 | Row                | Limit               | tt     | ss_hot | ss_cold | ff_cold | Status |
 |--------------------|---------------------|--------|--------|---------|---------|--------|
 | residue_offset     | every seed within +-6.25 mV | 20 seeds: sigma 5.5 mV, 6 outside (note 4) | | | | missed |
-| output_common_mode | within +-20 mV      | -4.5   | no operating point | -7.6 | check failed | missed |
+| output_common_mode | within +-20 mV      | -4.5   | -516 (collapsed) | -7.6 | check failed | missed |
 | device_stress      | <= 0 mV over VDD    | 108    | 109    | 132     | 100     | missed |
 | metastability      | 0 bad bits          | 0      | 0      | 0       | 0       | met    |
 
 Notes on the figures:
+
+The loop-bench figures at tt and ss_cold (phase margins and common mode) are
+read from that bench's logs in the same run, because a row with a failed
+corner prints no figure of its own.
 
 1. The staircase figures of the four corners and three gains come from the CI
    run. At ss_hot and ss_cold the OTA's common mode collapses or rails, so the
