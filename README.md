@@ -69,8 +69,8 @@ core is not.
 ## 4. Figures
 
 The table below gives each row with its limit and its figures. They come from
-one `.ci/run` (that is, `make test` and `signoff run signoff/bedsa.toml`) in a
-clean clone of this cut, on the schematic, unless a note says otherwise. Corners are tt
+the last `.ci/run` (that is, `make test` and `signoff run signoff/bedsa.toml`)
+in a clean clone of this cut, on the schematic, unless a note says otherwise. Corners are tt
 (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold
 (1.32 V, -20 C).
 
@@ -91,7 +91,7 @@ The project's own rows are listed below with the same runs.
 
 | Row                | Limit               | tt     | ss_hot | ss_cold | ff_cold | Status |
 |--------------------|---------------------|--------|--------|---------|---------|--------|
-| residue_offset     | every seed within +-6.25 mV | 20 seeds: sigma 5.5 mV, 6 outside (note 4) | | | | missed |
+| residue_offset     | every seed within +-6.25 mV | 30 seeds: sigma 6.0 mV, -10.2 to +14.7 mV, 10 outside | | | | missed |
 | output_common_mode | within +-20 mV      | -4.5   | -516 (collapsed) | -7.6 | check failed | missed |
 | device_stress      | <= 0 mV over VDD    | 108    | 109    | 132     | 100     | missed |
 | metastability      | 0 bad bits          | 0      | 0      | 0       | 0       | met    |
@@ -115,11 +115,6 @@ corner prints no figure of its own.
    94 mV, so the bench, which now fails a final value more than 20 mV from
    the expected residue, prints 1000 mV. At tt the final residue is 87.7 mV
    for 94 mV.
-4. From 20 seeds run at tt with mismatch model headers outside `signoff`, not
-   from the row's 30 samples. The CI run that made the other figures named the
-   row's gain, which its bench does not read, so the row gave no figure there;
-   the gain was taken off the row afterwards.
-
 Switch on-resistance from `make ron` (schematic, gate lines as built), in ohm
 at ss_cold and ss_hot:
 
@@ -135,7 +130,7 @@ their boosted lines stop at VDD + 0.475 V, so they are high at 0.8 V. The V03
 switches (plain NMOS, VDD gate) read 1.3 to 1.4 kohm at 0.3 V.
 
 Staircase CPU time: each of the six staircases took 32 to 37 minutes in the
-CI run, wall time with the six staircases and the other benches sharing eight
+first CI run of this cut, wall time with the six staircases and the other benches sharing eight
 cores, so each takes at least about 30 CPU minutes at one thread against the
 15-minute aim. A 1 GHz sine clock halves it, but without breakpoints at the
 clock edges the analog solver rejects steps after Icarus has moved on, the
@@ -143,7 +138,8 @@ co-simulation reports time reversals, and `signoff` voids the run, so the
 pulse clock stays. Trapezoidal integration replaced gear (243 s against 257 s
 on a 360 ns slice of the first cut, the same codes as gear at reltol 1e-4).
 The boosters and bootstraps added about 150 devices to the 940 of the first
-cut. The whole `.ci/run` took 38 minutes on eight cores.
+cut. The whole `.ci/run` took 48 minutes on eight cores, 38 minutes before the
+zero-input residue row ran its 30 samples.
 
 The conversion timing and the comparator coding are given in
 `doc/timing.rst`, the design review in `doc/design_review.rst` and the design
