@@ -84,7 +84,7 @@ layout-png: $(BUILD)/layout/bedsa_mdac.gds
 # Runs outside CI
 # ------------------------------------------------------------------------------
 # Switch on-resistance at the slow corners, and each block's shortest bench at
-# the corner crossings. The figures are recorded in doc/crossings.rst.
+# the corner crossings. Neither has a row; their figures are recorded by hand.
 
 EXTRA     := signoff/extra/bedsa_extra.toml
 CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs
