@@ -2,19 +2,18 @@ BEDSA MDAC residue settling at gain 4
 * ==============================================================================
 * settling.sp   MDAC residue settling with the comparator load
 * ==============================================================================
-* Two conversions with the coarse code N = 6 from the bench, then the
-* second residue phase is held for 40 ns so that its final value can be read.
-* The comparators, ladder, bias and phase drivers are the converter's own.
+* Nine conversions from power-up with the coarse code N = 6, then the last
+* residue phase is held for 40 ns so that its final value can be read. The
+* controls come from the sequencer, and the comparators, ladder, bias and
+* phase drivers are the converter's own.
 
 .include $ROOT/spice/bedsa_mdac.spice
 .include $ROOT/spice/bedsa_cmpbank.spice
 .include $ROOT/spice/bedsa_drivers.spice
+.include $ROOT/build/phases/bedsa_phases.spice
 
 .param gain = 4
 .param vddd = 1.2
-.param h    = {vddd}
-.param s2   = {min(1, floor(gain/2))}
-.param s4   = {floor(gain/4)}
 .param vh   = 0.394
 .csparam vh = {vh}
 .param vind = {vh/gain}
@@ -39,60 +38,10 @@ rinp   inp_s vinp 50
 vinn   inn_s 0 {0.6 - vind/2}
 rinn   inn_s vinn 50
 
-* controls, 50 ps edges, in the slots of the conversion timing
-vc0  c0_s  0 pwl(0 {h} 3n {h} 3.05n 0 20n 0 20.05n {h} 23n {h} 23.05n 0)
-vc1  c1_s  0 pwl(0 {h} 4n {h} 4.05n 0 20n 0 20.05n {h} 24n {h} 24.05n 0)
-vc2  c2_s  0 pwl(0 {h} 4n {h} 4.05n 0 20n 0 20.05n {h} 24n {h} 24.05n 0)
-vc3  c3_s  0 pwl(0 {h*s2} 4n {h*s2} 4.05n 0 20n 0 20.05n {h*s2} 24n {h*s2} 24.05n 0)
-vc4  c4_s  0 pwl(0 {h*s4} 4n {h*s4} 4.05n 0 20n 0 20.05n {h*s4} 24n {h*s4} 24.05n 0)
-vc5  c5_s  0 pwl(0 0 4n 0 4.05n {h} 12n {h} 12.05n 0 24n 0 24.05n {h} 32n {h} 32.05n 0)
-vc6  c6_s  0 pwl(0 {h*(1-s2)} 4n {h*(1-s2)} 4.05n {h} 12n {h} 12.05n 0 20n 0 20.05n {h*(1-s2)} 24n {h*(1-s2)} 24.05n {h} 32n {h} 32.05n 0)
-vc7  c7_s  0 pwl(0 {h*(1-s4)} 4n {h*(1-s4)} 4.05n {h} 12n {h} 12.05n 0 20n 0 20.05n {h*(1-s4)} 24n {h*(1-s4)} 24.05n {h} 32n {h} 32.05n 0)
-vc8  c8_s  0 pwl(0 {h*s2} 12n {h*s2} 12.05n {h} 20n {h} 20.05n {h*s2} 32n {h*s2} 32.05n {h})
-vc9  c9_s  0 pwl(0 {h*s4} 12n {h*s4} 12.05n {h} 20n {h} 20.05n {h*s4} 32n {h*s4} 32.05n {h})
-vc10 c10_s 0 pwl(0 {h*(1-s2)} 12n {h*(1-s2)} 12.05n 0 20n 0 20.05n {h*(1-s2)} 32n {h*(1-s2)} 32.05n 0)
-vc11 c11_s 0 pwl(0 {h*(1-s4)} 12n {h*(1-s4)} 12.05n 0 20n 0 20.05n {h*(1-s4)} 32n {h*(1-s4)} 32.05n 0)
-vc12 c12_s 0 pwl(0 0 12n 0 12.05n {h} 20n {h} 20.05n 0 32n 0 32.05n {h})
-vc13 c13_s 0 0
-vc14 c14_s 0 pwl(0 0 12n 0 12.05n {h} 20n {h} 20.05n 0 32n 0 32.05n {h})
-vc15 c15_s 0 0
-vc16 c16_s 0 0
-vc17 c17_s 0 pwl(0 0 12n 0 12.05n {h} 20n {h} 20.05n 0 32n 0 32.05n {h})
-vc18 c18_s 0 pwl(0 0 12n 0 12.05n {h} 20n {h} 20.05n 0 32n 0 32.05n {h})
-vc19 c19_s 0 pwl(0 0 4n 0 4.05n {h} 9n {h} 9.05n 0 12n 0 12.05n {h} 20n {h} 20.05n 0
-+                24n 0 24.05n {h} 29n {h} 29.05n 0 32n 0 32.05n {h} 40n {h} 40.05n 0)
-vc20 c20_s 0 pwl(0 0 1n 0 1.05n {h} 4n {h} 4.05n 0 21n 0 21.05n {h} 24n {h} 24.05n 0
-+                41n 0 41.05n {h} 44n {h} 44.05n 0)
-vc21 c21_s 0 pwl(0 0 10n 0 10.05n {h} 12n {h} 12.05n 0 30n 0 30.05n {h} 32n {h} 32.05n 0)
-vc22 c22_s 0 pwl(0 0 1n 0 1.05n {h} 4n {h} 4.05n 0 10n 0 10.05n {h} 12n {h} 12.05n 0
-+                21n 0 21.05n {h} 24n {h} 24.05n 0 30n 0 30.05n {h} 32n {h} 32.05n 0
-+                41n 0 41.05n {h} 44n {h} 44.05n 0)
-vc23 c23_s 0 pwl(0 0 9n 0 9.05n {h} 10n {h} 10.05n 0 20n 0 20.05n {h} 21n {h} 21.05n 0
-+                29n 0 29.05n {h} 30n {h} 30.05n 0 40n 0 40.05n {h} 41n {h} 41.05n 0)
-rc0  c0_s  c0  50
-rc1  c1_s  c1  50
-rc2  c2_s  c2  50
-rc3  c3_s  c3  50
-rc4  c4_s  c4  50
-rc5  c5_s  c5  50
-rc6  c6_s  c6  50
-rc7  c7_s  c7  50
-rc8  c8_s  c8  50
-rc9  c9_s  c9  50
-rc10 c10_s c10 50
-rc11 c11_s c11 50
-rc12 c12_s c12 50
-rc13 c13_s c13 50
-rc14 c14_s c14 50
-rc15 c15_s c15 50
-rc16 c16_s c16 50
-rc17 c17_s c17 50
-rc18 c18_s c18 50
-rc19 c19_s c19 50
-rc20 c20_s c20 50
-rc21 c21_s c21 50
-rc22 c22_s c22 50
-rc23 c23_s c23 50
+* controls from the sequencer, the clock held at the edge that ends the
+* ninth Phi3
+xphase c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 0
++ bedsa_phases gain={gain} code=6 vddd={vddd} hold_slot=180 hold_ns=40
 
 * converter blocks around the MDAC
 xbias    vdd 0 vbn vbp v03 bedsa_bias
@@ -129,18 +78,19 @@ cq13 q13 0 2f
 cq14 q14 0 2f
 cq15 q15 0 2f
 
+* The switched-capacitor nodes defeat the operating point, so the run starts
+* from zero with the supplies on. The bias, the offset storage and the
+* common-mode loop settle over the first seven conversions.
 .options method=gear reltol=1e-4
-.tran 10p 80n
+.ic v(vcm_b)=0.6 v(vcm)=0.6
+.tran 10p 220n uic
 
 .control
-* the floating switched-capacitor nodes defeat gmin and source stepping, so the
-* operating point comes from a transient with 1 ns steps over 1 us
-optran 1 1 1 1n 1u 0
 save vop vom t6 t10
 run
 let vres = v(vop) - v(vom)
-meas tran res_end   find vres at=39.95n
-meas tran res_final find vres at=79.95n
+meas tran res_end   find vres at=179.95n
+meas tran res_final find vres at=219.95n
 let error_mv = 1e3*abs(res_end - res_final)
 let final_mv = 1e3*res_final
 * A dead or railed OTA settles perfectly to the wrong residue, so a final value
@@ -153,10 +103,10 @@ echo "residue_error_mv = $&error_mv"
 echo "residue_final_mv = $&final_mv"
 
 * DAC taps at the end of Phi3 against their settled values
-meas tran t10_end   find v(t10) at=39.95n
-meas tran t10_final find v(t10) at=79.95n
-meas tran t6_end    find v(t6)  at=39.95n
-meas tran t6_final  find v(t6)  at=79.95n
+meas tran t10_end   find v(t10) at=179.95n
+meas tran t10_final find v(t10) at=219.95n
+meas tran t6_end    find v(t6)  at=179.95n
+meas tran t6_final  find v(t6)  at=219.95n
 let tap10_mv = 1e3*abs(t10_end - t10_final)
 let tap6_mv  = 1e3*abs(t6_end - t6_final)
 let tap_error_mv = tap10_mv

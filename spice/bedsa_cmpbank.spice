@@ -28,6 +28,12 @@ Cwazfm AZFM VSS 15f
 Cwazcp AZCP VSS 15f
 Cwazcm AZCM VSS 15f
 
+* Bias decoupling at the bank
+* Eighteen 18u/1 loads on VBP and nine 20u/1 tails on VBN take gate kicks from
+* every auto-zero and strobe edge, so each line gets 1 pF here.
+xcdbp VDD VBP cap_cmim w=25.8u l=25.8u m=1
+xcdbn VBN VSS cap_cmim w=25.8u l=25.8u m=1
+
 *------------------------------------------------------------------------------
 * Preamplifiers, threshold (fine tap pair) then coarse tap pair
 *------------------------------------------------------------------------------

@@ -14,20 +14,20 @@ T {6 um2 for matching, about 25 fF of gate on the summing node} 260 270 0 0 0.2 
 T {matched to MIP, bulk on TAIL for headroom} 260 450 0 0 0.2 0.2 {}
 T {cascode on VCAS, first-stage gain about 30} 260 630 0 0 0.2 0.2 {}
 T {matched to MKP} 260 810 0 0 0.2 0.2 {}
-T {current density of MDP, so the P1 diode sets D1 where the second stage balances} 260 990 0 0 0.2 0.2 {}
+T {density of MDP at 250 uA, so the P1 diode sets D1 where the second stage balances} 260 990 0 0 0.2 0.2 {}
 T {matched to MLP} 260 1170 0 0 0.2 0.2 {}
-T {P1H gate, D1 near 0.47 V; smallest device, least charge onto CHP} 260 1350 0 0 0.2 0.2 {}
+T {P1H gate; R CH of 0.15 ns keeps the P1 diode loop, 0.25 ns at D1, stable} 260 1350 0 0 0.2 0.2 {}
 T {matched to SLP} 780 90 0 0 0.2 0.2 {}
-T {860 fF, 1 mV per 0.9 fC of switch charge} 780 270 0 0 0.2 0.2 {}
+T {300 fF, the largest that keeps the P1 loop stable with SLP} 780 270 0 0 0.2 0.2 {}
 T {matched to CHP} 780 450 0 0 0.2 0.2 {}
-T {13 VBP units, 65 uA common-mode tail} 780 630 0 0 0.2 0.2 {}
+T {26 VBP units, 130 uA, range for the SLP charge after P1} 780 630 0 0 0.2 0.2 {}
 T {senses CMC, W/L of MRP and MRM together} 780 810 0 0 0.2 0.2 {}
 T {steers half of the CM tail into D1P at balance} 780 990 0 0 0.2 0.2 {}
 T {matched to MRP} 780 1170 0 0 0.2 0.2 {}
-T {one unit, 5 uA into RVR} 780 1350 0 0 0.2 0.2 {}
-T {60 kohm, VREF near 0.3 V for MCS headroom} 1300 90 0 0 0.2 0.2 {}
+T {four units, 20 uA into RVR} 780 1350 0 0 0.2 0.2 {}
+T {10 kohm, VREF near 0.2 V, so SCM resets CMC at ss_cold} 1300 90 0 0 0.2 0.2 {}
 T {600 fF holds VREF against the CMC reset} 1300 270 0 0 0.2 0.2 {}
-T {CMC at 0.3 V, a plain P1 gate gives 0.8 V of drive at ss_cold} 1300 450 0 0 0.2 0.2 {}
+T {CMC at 0.2 V, a plain P1 gate gives 0.9 V of drive at ss_cold} 1300 450 0 0 0.2 0.2 {}
 T {40 fF Ccm, twice the gate of MCS} 1300 630 0 0 0.2 0.2 {}
 T {matched to CCMP} 1300 810 0 0 0.2 0.2 {}
 T {100 ohm at 0.2 V against 600 ohm of cascode sources} 1300 990 0 0 0.2 0.2 {}
@@ -44,9 +44,9 @@ T {800 ohm moves the Miller zero into the left half plane} 1820 1350 0 0 0.2 0.2
 T {matched to RZP} 2340 90 0 0 0.2 0.2 {}
 T {130 fF Miller cap sets GBW with gm1} 2340 270 0 0 0.2 0.2 {}
 T {matched to CCP} 2340 450 0 0 0.2 0.2 {}
-T {one unit, 5 uA} 2340 630 0 0 0.2 0.2 {}
-T {40 kohm, 0.2 V of drain room for MDP and MLP} 2340 810 0 0 0.2 0.2 {}
-T {1/50 of MCP at 1/50 of its current} 2340 990 0 0 0.2 0.2 {}
+T {four units, 20 uA: stiff against cascode-gate kicks} 2340 630 0 0 0.2 0.2 {}
+T {10 kohm, 0.2 V of drain room for MDP and MLP} 2340 810 0 0 0.2 0.2 {}
+T {1/12 of MCP at 1/12 of its current} 2340 990 0 0 0.2 0.2 {}
 T {output wire} 2340 1170 0 0 0.2 0.2 {}
 T {output wire} 2340 1350 0 0 0.2 0.2 {}
 T {first-stage wire} 2860 90 0 0 0.2 0.2 {}
@@ -76,33 +76,33 @@ C {lab_pin.sym} 220 790 0 0 {name=l17 lab=D1M}
 C {lab_pin.sym} 180 820 0 1 {name=l18 lab=VCAS}
 C {lab_pin.sym} 220 850 0 0 {name=l19 lab=NM}
 C {lab_pin.sym} 220 820 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MLP l=0.2u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MLP l=0.2u w=9.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l21 lab=NP}
 C {lab_pin.sym} 180 1000 0 1 {name=l22 lab=GP}
 C {lab_pin.sym} 220 1030 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 220 1000 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1180 0 0 {name=MLM l=0.2u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1180 0 0 {name=MLM l=0.2u w=9.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1150 0 0 {name=l25 lab=NM}
 C {lab_pin.sym} 180 1180 0 1 {name=l26 lab=GM}
 C {lab_pin.sym} 220 1210 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 220 1180 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1360 0 0 {name=SLP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1360 0 0 {name=SLP l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1330 0 0 {name=l29 lab=GP}
 C {lab_pin.sym} 180 1360 0 1 {name=l30 lab=P1H}
 C {lab_pin.sym} 220 1390 0 0 {name=l31 lab=D1P}
 C {lab_pin.sym} 220 1360 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=SLM l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=SLM l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 70 0 0 {name=l33 lab=GM}
 C {lab_pin.sym} 700 100 0 1 {name=l34 lab=P1H}
 C {lab_pin.sym} 740 130 0 0 {name=l35 lab=D1M}
 C {lab_pin.sym} 740 100 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 720 280 0 0 {name=CHP model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 280 0 0 {name=CHP model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 250 0 1 {name=l37 lab=GP}
 C {lab_pin.sym} 720 310 0 1 {name=l38 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 720 460 0 0 {name=CHM model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 460 0 0 {name=CHM model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 430 0 1 {name=l39 lab=GM}
 C {lab_pin.sym} 720 490 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 640 0 0 {name=MTC l=1u w=26u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 640 0 0 {name=MTC l=1u w=52u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 670 0 0 {name=l41 lab=TC}
 C {lab_pin.sym} 700 640 0 1 {name=l42 lab=VBP}
 C {lab_pin.sym} 740 610 0 0 {name=l43 lab=VDD}
@@ -122,18 +122,18 @@ C {lab_pin.sym} 740 1210 0 0 {name=l53 lab=D1M}
 C {lab_pin.sym} 700 1180 0 1 {name=l54 lab=VREF}
 C {lab_pin.sym} 740 1150 0 0 {name=l55 lab=TC}
 C {lab_pin.sym} 740 1180 0 0 {name=l56 lab=TC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1360 0 0 {name=MVR l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1360 0 0 {name=MVR l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1390 0 0 {name=l57 lab=VREF}
 C {lab_pin.sym} 700 1360 0 1 {name=l58 lab=VBP}
 C {lab_pin.sym} 740 1330 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 740 1360 0 0 {name=l60 lab=VDD}
-C {sg13g2_pr/rppd.sym} 1240 100 0 0 {name=RVR w=0.5u l=115u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 100 0 0 {name=RVR w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 70 0 1 {name=l61 lab=VREF}
 C {lab_pin.sym} 1240 130 0 1 {name=l62 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1240 280 0 0 {name=CVR model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1240 250 0 1 {name=l63 lab=VREF}
 C {lab_pin.sym} 1240 310 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 460 0 0 {name=SCM l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 460 0 0 {name=SCM l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 430 0 0 {name=l65 lab=CMC}
 C {lab_pin.sym} 1220 460 0 1 {name=l66 lab=P1}
 C {lab_pin.sym} 1260 490 0 0 {name=l67 lab=VREF}
@@ -204,15 +204,15 @@ C {lab_pin.sym} 2280 310 0 1 {name=l116 lab=VOP}
 C {sg13g2_pr/cap_cmim.sym} 2280 460 0 0 {name=CCM model=cap_cmim w=9.3u l=9.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 2280 430 0 1 {name=l117 lab=ZM}
 C {lab_pin.sym} 2280 490 0 1 {name=l118 lab=VOM}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2280 640 0 0 {name=MVC l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 640 0 0 {name=MVC l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2300 670 0 0 {name=l119 lab=VCAS}
 C {lab_pin.sym} 2260 640 0 1 {name=l120 lab=VBP}
 C {lab_pin.sym} 2300 610 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 2300 640 0 0 {name=l122 lab=VDD}
-C {sg13g2_pr/rppd.sym} 2280 820 0 0 {name=RVC w=0.5u l=77u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2280 820 0 0 {name=RVC w=2u l=77u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2280 790 0 1 {name=l123 lab=VCAS}
 C {lab_pin.sym} 2280 850 0 1 {name=l124 lab=NB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1000 0 0 {name=MVD l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1000 0 0 {name=MVD l=0.2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2300 970 0 0 {name=l125 lab=NB}
 C {lab_pin.sym} 2260 1000 0 1 {name=l126 lab=NB}
 C {lab_pin.sym} 2300 1030 0 0 {name=l127 lab=VSS}
@@ -239,3 +239,7 @@ C {ipin.sym} -180 80 0 0 {name=p7 lab=P1}
 C {ipin.sym} -180 110 0 0 {name=p8 lab=P1H}
 C {ipin.sym} -180 140 0 0 {name=p9 lab=VBN}
 C {ipin.sym} -180 170 0 0 {name=p10 lab=VBP}
+C {sg13g2_pr/cap_cmim.sym} 2800 640 0 0 {name=CVC model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 610 0 1 {name=l200 lab=VCAS}
+C {lab_pin.sym} 2800 670 0 1 {name=l201 lab=VSS}
+T {1 pF holds VCAS through the output swings} 2860 630 0 0 0.2 0.2 {}
