@@ -76,12 +76,13 @@ save vdd_s vddd_s vrefp_s vrefn_s vcm_s i(vdd) i(vddd) i(vrefp) i(vrefn) i(vcm)
 
 * staircase of 96 steps over the full scale at the MDAC output, one step a
 * conversion from the eighth conversion after reset, whose code is the first that
-* DVALID marks, each step changing at slot 11.5, well clear of the sampling edge
+* DVALID marks, each step changing in Phi2 or Phi3, well clear of the sampling
+* edge whatever the reset synchroniser's depth
 let steps = 96
 let wave = vector(4*steps)
 let k = 0
 while k < steps
-  let at = 332e-9 + k*20e-9
+  let at = 334e-9 + k*20e-9
   let wave[4*k] = at
   let wave[4*k+2] = at + 50e-12
   let wave[4*k+3] = (k + 0.5)/steps - 0.5
@@ -96,11 +97,11 @@ let wave[0] = 0
 let wave[1] = wave[3]
 alter @vstair[pwl] = wave
 set xtrtol=7
-tran 0.5n 2266n uic
+tran 0.5n 2276n uic
 
 * supply and reference power over the converting part
 let supplied = -(v(vdd_s)*i(vdd) + v(vddd_s)*i(vddd) + v(vrefp_s)*i(vrefp) + v(vrefn_s)*i(vrefn) + v(vcm_s)*i(vcm))
-meas tran supplied_avg avg supplied from=340n to=2260n
+meas tran supplied_avg avg supplied from=340n to=2270n
 let analog_mw = 1e3*supplied_avg
 echo "analog_power_mw = $&analog_mw"
 

@@ -321,3 +321,60 @@ The whole-converter runs and the benches met the failures below.
        current.
      - A dead bias is also within 5% of its final value.
      - The bench fails a unit current below 1 uA.
+
+3. Failures met closing the slow corners
+========================================
+
+The failures below were met while the OTA, the bias and the logic were
+brought to work at ss_hot and ss_cold. Figures are from the schematic, from
+runs of the settling deck and of probe copies of it that save inner nodes,
+unless said otherwise.
+
+3.1 Bias and OTA
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ss_hot and ss_cold the residue settled to 0 to 2 mV instead of
+       94 mV, and the outputs sat at a rail in Phi2 and Phi3.
+     - In Phi1 the load-gate storage formed a loop with the first-stage
+       node (an integrator, about 0.25 ns) and the 0.3u switch into 860 fF
+       (about 3.4 ns). With the hold pole that far below, each Phi1 moved
+       GP past its balance, so GP swung by 80 mV from one conversion to the
+       next and the first stage never balanced.
+     - SLP 3u into 300 fF (about 0.15 ns), so the first-stage node is the
+       dominant pole of the storage loop and GP settles within Phi1.
+   * - Starting from zero, VBN rose to 0.6 V and VBP fell to 0.2 V at the
+       slow corners, about three times the bias current, and recovered over
+       microseconds.
+     - About 3 pF of preamplifier and OTA gates hung on branches of 5 uA
+       (1/gm near 20 kohm), and the auto-zero and strobe edges kicked them
+       through the gate-drain capacitance faster than the diodes restored
+       them.
+     - The bias branches carry four units (20 uA), and the comparator bank
+       decouples VBP and VBN with 1 pF each.
+   * - The CMC reset left CMC 240 mV above VREF at ss_cold, and the output
+       common mode settled 440 mV low.
+     - VREF sat near 0.42 V, where a P1 gate at 1.08 V barely turns the
+       reset switch on, and each reset pumped VREF up further.
+     - VREF near 0.2 V from 20 uA into 10 kohm, with a 1u reset switch.
+   * - VCAS moved by 60 to 100 mV between Phi1 and Phi3.
+     - The cascode gates on VCAS kicked a 5 uA, 44 kohm node.
+     - 20 uA into 10 kohm, and 1 pF on VCAS.
+   * - The summing-node level sat near 0.4 V at the slow corners, and the
+       tail device fell into triode at 1.08 V.
+     - V03 of 0.3 V plus a 0.65 V source-gate drop of the input pair left
+       0.1 V across the tail.
+     - V03 near 0.25 V.
+   * - The held output common mode sits 100 to 140 mV low at every corner.
+     - The 3u storage switch puts 11 to 19 mV onto GP and GM when Phi1
+       ends, about 15 uA a side, and the CMFB pair steers only part of it.
+       Doubling the CMFB pair and Ccm gained 17 mV at tt.
+     - Open. The output swing still fits (the low output stays above
+       0.4 V); the storage switch's charge needs a dummy or a storage point
+       the CMFB can correct.

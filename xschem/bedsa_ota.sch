@@ -42,7 +42,7 @@ T {local diode, keeps output kicks off VBP} 1820 990 0 0 0.2 0.2 {}
 T {1 pF to VDD, 1.5 ns with the diode} 1820 1170 0 0 0.2 0.2 {}
 T {800 ohm moves the Miller zero into the left half plane} 1820 1350 0 0 0.2 0.2 {}
 T {matched to RZP} 2340 90 0 0 0.2 0.2 {}
-T {130 fF Miller cap sets GBW with gm1} 2340 270 0 0 0.2 0.2 {}
+T {110 fF Miller cap: GBW for a 1.35 ns residue time constant at ss} 2340 270 0 0 0.2 0.2 {}
 T {matched to CCP} 2340 450 0 0 0.2 0.2 {}
 T {four units, 20 uA: stiff against cascode-gate kicks} 2340 630 0 0 0.2 0.2 {}
 T {10 kohm, 0.2 V of drain room for MDP and MLP} 2340 810 0 0 0.2 0.2 {}
@@ -198,10 +198,10 @@ C {lab_pin.sym} 1760 1390 0 1 {name=l112 lab=ZP}
 C {sg13g2_pr/rppd.sym} 2280 100 0 0 {name=RZM w=1u l=2.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2280 70 0 1 {name=l113 lab=D1M}
 C {lab_pin.sym} 2280 130 0 1 {name=l114 lab=ZM}
-C {sg13g2_pr/cap_cmim.sym} 2280 280 0 0 {name=CCP model=cap_cmim w=9.3u l=9.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2280 280 0 0 {name=CCP model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2280 250 0 1 {name=l115 lab=ZP}
 C {lab_pin.sym} 2280 310 0 1 {name=l116 lab=VOP}
-C {sg13g2_pr/cap_cmim.sym} 2280 460 0 0 {name=CCM model=cap_cmim w=9.3u l=9.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2280 460 0 0 {name=CCM model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2280 430 0 1 {name=l117 lab=ZM}
 C {lab_pin.sym} 2280 490 0 1 {name=l118 lab=VOM}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2280 640 0 0 {name=MVC l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
