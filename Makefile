@@ -13,7 +13,7 @@ export PDK_ROOT PDK
 
 .PHONY: all netlists logic phases clean
 
-all: netlists logic phases layout
+all: netlists logic phases layout flow
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -47,6 +47,22 @@ $(BUILD)/logic/bedsa_logic.vvp: $(LOGIC_SOURCES)
 	iverilog -g2012 -Wall -s bedsa_logic -o $@ $(LOGIC_SOURCES)
 
 # ------------------------------------------------------------------------------
+# Routed logic
+# ------------------------------------------------------------------------------
+# The kit's OpenROAD flow places and routes the logic, times it at the slow and
+# fast corners and writes the power report that the staircase's power figure
+# reads. flow.py only brings build/flow up to date.
+
+FLOW_SOURCES := $(LOGIC_SOURCES) $(wildcard flow/*) benches/logic_workload_tb.sv
+
+.PHONY: flow
+
+flow: $(BUILD)/flow/reports/power_typ.rpt
+
+$(BUILD)/flow/reports/power_typ.rpt: $(FLOW_SOURCES)
+	python3 flow/flow.py build
+
+# ------------------------------------------------------------------------------
 # Bench phases
 # ------------------------------------------------------------------------------
 # The block benches take their switch controls from the sequencer itself.
@@ -65,20 +81,38 @@ clean:
 # Layout
 # ------------------------------------------------------------------------------
 # The MDAC core is drawn by one Magic script. The GDS stays in build/; the PNG in
-# doc/ is made from it by layout/render.py.
+# doc/ is made from it by layout/render.py. Magic writes no EXTBlock over rppd,
+# so layout/extblock.py adds it before any check reads the GDS.
+#
+# The core's LVS netlist is its SPICE subcircuit with the leaf netlists, both
+# without their estimated wire loads, so the connectivity stays in
+# spice/bedsa_mdac.spice and is not drawn a second time as a schematic.
 
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+CORE_LEAVES := caparray ota bootsw boost bsw nsw
+CORE_LEAF_NETLISTS := $(patsubst %,$(BUILD)/xschem/bedsa_%.spice,$(CORE_LEAVES))
 
 .PHONY: layout layout-png
 
-layout: $(BUILD)/layout/bedsa_mdac.gds
+layout: $(BUILD)/layout/bedsa_mdac.gds $(BUILD)/layout/bedsa_mdac.spice
 
-$(BUILD)/layout/bedsa_mdac.gds: layout/bedsa_mdac.tcl
+$(BUILD)/layout/bedsa_mdac.gds: layout/bedsa_mdac.tcl layout/extblock.py
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bedsa_mdac.tcl </dev/null
 	@test -s $@ || { echo "no GDS from layout/bedsa_mdac.tcl" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+$(BUILD)/layout/bedsa_mdac.spice: spice/bedsa_mdac.spice $(CORE_LEAF_NETLISTS)
+	@mkdir -p $(@D)
+	{ for leaf in $(CORE_LEAF_NETLISTS); do \
+	      grep -v -e ' cparasitic ' -e '^\.end$$' $$leaf | sed 's/^\*\*\.\(subckt\|ends\)/.\1/'; \
+	  done; \
+	  grep -v '^xcw' spice/bedsa_mdac.spice; } > $@
+	@grep -q '^\.ends bedsa_mdac' $@ || { echo "no core subcircuit in $@" >&2; rm -f $@; exit 1; }
 
 layout-png: $(BUILD)/layout/bedsa_mdac.gds
-	GDS=$< PNG=doc/mdac_layout.png WIDTH=1100 HEIGHT=750 klayout -zz -r layout/render.py
+	GDS=$< PNG=doc/mdac_layout.png WIDTH=1600 HEIGHT=520 klayout -zz -r layout/render.py
 
 # ------------------------------------------------------------------------------
 # Runs outside CI

@@ -1,15 +1,24 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# staircase.py   staircase code error and converter power
+# staircase.py   transistor staircase against the model, and power
 # ==============================================================================
-"""Reads the staircase deck's output and prints max_error_lsb and power_mw."""
+"""Transistor staircase and its agreement with the model at one corner."""
 
 import argparse
 import os
 import re
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import blocks, converter  # noqa: E402
+
+DECK = ROOT / "benches" / "staircase.sp"
 FULL_SCALE = 0.8
 LSB = FULL_SCALE / 64
 STEPS = 96
@@ -21,6 +30,59 @@ COLUMNS = ("dout5", "dout4", "dout3", "dout2", "dout1", "dout0", "dvalid", "stai
 class DataError(Exception):
     pass
 
+
+# ==============================================================================
+# Transistor run
+# ==============================================================================
+
+def inline(text, root, seen=()):
+    """The deck with every .include of $ROOT written out in place and every
+    other $ROOT made absolute, as signoff does for a plain deck."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"(?i)^\s*\.include\s+\$ROOT/(\S+)\s*$", line)
+        if match:
+            path = Path(root) / match[1]
+            if path in seen:
+                raise DataError(f"{path} includes itself")
+            lines.append(inline(path.read_text(), path.parent, (*seen, path)))
+            continue
+        match = re.match(r"(?i)^\s*\.include\s+(\S+)\s*$", line)
+        if match and not match[1].startswith("/") and seen:
+            path = seen[-1].parent / match[1]
+            lines.append(inline(path.read_text(), root, (*seen, path)))
+            continue
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+def staircase_deck(header, gain):
+    """The staircase deck with the corner's header and cells, its own gain and
+    supply values overridden at the end as signoff overrides them."""
+    title, body = DECK.read_text().split("\n", 1)
+    overrides = [line for line in header.splitlines() if line.lower().startswith(".param")]
+    overrides.append(f".param gain={gain}")
+    body = inline(body, ROOT)
+    if "\n.end" not in body:
+        raise DataError(f"{DECK}: no .end")
+    body = body[:body.rindex("\n.end")]
+    return "\n".join([title, header, ".include cells.spice", body, *overrides, ".end", ""])
+
+
+def run_staircase(folder, header, netlist, gain):
+    folder = Path(folder)
+    (folder / "cells.spice").write_text(Path(netlist).read_text())
+    (folder / "staircase_run.sp").write_text(staircase_deck(Path(header).read_text(), gain))
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "staircase_run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise DataError(f"staircase deck: ngspice exit status {status}, see {folder / 'run.log'}")
+
+
+# ==============================================================================
+# Codes
+# ==============================================================================
 
 def read_table(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
@@ -83,6 +145,26 @@ def check_steps(pairs):
             raise DataError(f"step {k}: staircase at {step:.5f}, expected {want:.5f}")
 
 
+def model_codes(params, pairs):
+    """The model's codes for the same steps. The deck drives the input with
+    step * 0.8 V / gain differential."""
+    vin = np.array([step for step, _ in pairs]) * FULL_SCALE / params.gain
+    return [int(code) for code in converter.convert(params, vin)]
+
+
+def agreement(pairs, predicted):
+    """Worst code difference between the transistors and the model, and its step."""
+    if len(pairs) != len(predicted):
+        raise DataError(f"{len(predicted)} model codes for {len(pairs)} steps")
+    differences = [abs(code - other) for (_, code), other in zip(pairs, predicted)]
+    worst = max(range(len(differences)), key=lambda k: differences[k])
+    return differences[worst], worst
+
+
+# ==============================================================================
+# Power
+# ==============================================================================
+
 def logic_power_mw(report):
     """Total power of the routed logic from OpenROAD's report_power, in mW."""
     text = Path(report).read_text()
@@ -99,32 +181,55 @@ def analog_power_mw(log):
     return float(match[-1])
 
 
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+def report(folder, vddd, params, logic_report):
+    """Figures of a finished run folder against the model's parameters."""
+    folder = Path(folder)
+    pairs = codes(read_table(folder / "staircase.txt"), float(vddd) / 2)
+    check_steps(pairs)
+    errors = code_errors(pairs)
+    analog = analog_power_mw(folder / "run.log")
+    difference, at = agreement(pairs, model_codes(params, pairs))
+    worst = max(range(len(errors)), key=lambda k: abs(errors[k]))
+    lines = [f"max_error_lsb = {abs(errors[worst]):.4f}",
+             f"worst_step = {worst}",
+             f"worst_code = {pairs[worst][1]}",
+             f"agreement_lsb = {difference}",
+             f"agreement_step = {at}"]
+    # The power row counts the logic too, which the co-simulation does not draw.
+    try:
+        lines.append(f"power_mw = {analog + logic_power_mw(logic_report):.4f}")
+    except (DataError, OSError) as error:
+        print(f"staircase: power_mw not given, the logic power is missing ({error})", file=sys.stderr)
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vddd", type=float, default=os.environ.get("SIGNOFF_VDDD"))
+    parser.add_argument("--gain", type=float, default=os.environ.get("SIGNOFF_GAIN"))
     parser.add_argument("--logic-power", default="build/flow/reports/power_typ.rpt")
     args = parser.parse_args(argv)
-    if not args.dir or args.vddd is None:
-        parser.error("needs --dir and --vddd (or SIGNOFF_DIR and SIGNOFF_VDDD)")
-    folder = Path(args.dir)
+    if not args.dir or args.vddd is None or args.gain is None:
+        parser.error("needs --dir, --vddd and --gain (or SIGNOFF_DIR, SIGNOFF_VDDD and SIGNOFF_GAIN)")
+    gain = int(round(args.gain))
     try:
-        pairs = codes(read_table(folder / "staircase.txt"), float(args.vddd) / 2)
-        check_steps(pairs)
-        errors = code_errors(pairs)
-        analog = analog_power_mw(folder / "run.log")
-    except (DataError, OSError) as error:
+        runner = blocks.environment_runner(Path(args.dir) / "blocks")
+        params, block_figures = blocks.measure(runner, gain=gain)
+        run_staircase(args.dir, runner.header, runner.netlist, gain)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        lines = report(args.dir, args.vddd, params, args.logic_power)
+    except (DataError, blocks.BlockError, converter.ModelError, OSError) as error:
         print(f"staircase: {error}", file=sys.stderr)
         return 1
-    worst = max(range(len(errors)), key=lambda k: abs(errors[k]))
-    print(f"max_error_lsb = {abs(errors[worst]):.4f}")
-    print(f"worst_step = {worst}")
-    print(f"worst_code = {pairs[worst][1]}")
-    # The power row counts the logic too, which the co-simulation does not draw.
-    try:
-        print(f"power_mw = {analog + logic_power_mw(args.logic_power):.4f}")
-    except (DataError, OSError) as error:
-        print(f"staircase: power_mw not given, the logic power is missing ({error})")
+    for name, value in block_figures.items():
+        print(f"{name} = {value:.6g}")
+    print("\n".join(lines))
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
     return 0
 
 
