@@ -14,8 +14,8 @@ module bedsa_logic (
     logic [15:1] q;
     logic [1:0]  gain;
     logic        rst_n, clk;
-    logic [2:0]  coarse, coarse_count;
-    logic [3:0]  fine, fine_count;
+    logic [6:1]  coarse_bits;
+    logic [15:1] fine_bits;
     logic [5:0]  code, dout;
     logic [23:0] c;
     logic        dvalid;
@@ -24,11 +24,10 @@ module bedsa_logic (
     assign out = {dvalid, dout, c};
 
     bedsa_encoder encoder (
-        .q            (q),
-        .coarse       (coarse),
-        .fine         (fine),
-        .coarse_count (coarse_count),
-        .fine_count   (fine_count),
+        .coarse_bits  (coarse_bits),
+        .fine_bits    (fine_bits),
+        .coarse_count (),
+        .fine_count   (),
         .code         (code)
     );
 
@@ -36,11 +35,10 @@ module bedsa_logic (
         .clk          (clk),
         .rst_n        (rst_n),
         .gain         (gain),
-        .coarse_count (coarse_count),
-        .fine_count   (fine_count),
+        .q            (q),
         .code         (code),
-        .coarse       (coarse),
-        .fine         (fine),
+        .coarse_bits  (coarse_bits),
+        .fine_bits    (fine_bits),
         .c            (c),
         .dout         (dout),
         .dvalid       (dvalid)
