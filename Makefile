@@ -154,8 +154,17 @@ test: all pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
+# The configurations run side by side, since the drawn core's benches are short
+# beside the converter's staircases. Each log is printed whole once both end.
 signoff: all
+	@mkdir -p $(BUILD)/logs
 	@for config in $(SIGNOFF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    cat $(BUILD)/logs/$$name.log; \
+	    [ "$$(cat $(BUILD)/logs/$$name.rc)" = 0 ] || status=1; \
+	done; exit $$status

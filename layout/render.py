@@ -12,12 +12,17 @@ height = int(os.environ.get("HEIGHT", "600"))
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+view.set_config("text-visible", "false")
 view.load_layout(gds, 0)
 view.max_hier()
 
 # name, layer, datatype, colour, stipple
 styles = [
+    ("Activ",      1, 0, 0x00a000, 1),
+    ("GatPoly",    5, 0, 0xc00000, 1),
+    ("Metal1",     8, 0, 0x4040c0, 1),
+    ("Metal2",    10, 0, 0xa000a0, 1),
+    ("Metal3",    30, 0, 0x00a0a0, 1),
     ("Metal4",    50, 0, 0x3070ff, 2),
     ("Metal5",    67, 0, 0xa0a0a0, 1),
     ("MIM",       36, 0, 0xe08000, 3),
