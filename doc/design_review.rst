@@ -233,31 +233,39 @@ pending names the entry of ``signoff/pending`` that keeps it open.
    * - R20
      - The OTA offset is not stored.
      - high
-     - The first-stage loads are auto-zeroed in Phi1 and hold their gate
-       voltage on 860 fF. A 20-seed run gives 5.5 mV sigma at the output, not
-       yet inside 6.25 mV for every seed.
-     - ``residue_offset``, pending
+     - The first-stage loads are auto-zeroed in Phi1. Their gates hold on
+       300 fF behind a 3u switch, so that the hold pole stays above the
+       first-stage node and the storage settles within Phi1 at every corner
+       (with 860 fF it swung from conversion to conversion at the slow
+       corners).
+     - ``residue_offset``
    * - R21
      - The held output common mode sits 78 mV below VCM at tt.
      - medium
-     - A switched-capacitor CMFB reset to VREF in Phi1: -4.2 mV at tt, -3.1
-       mV at ss_cold. It collapses at ss_hot.
+     - A switched-capacitor CMFB reset to VREF in Phi1, now working at every
+       corner. The charge of the storage switch leaves the common mode 83 to
+       151 mV low (loop bench, schematic), so the row is still missed; the
+       low output stays above 0.4 V.
      - ``output_common_mode``, pending
    * - R22
      - Block benches drive the switches from hand-typed copies of the timing.
      - medium
      - ``benches/phases.py`` writes the sequencer's controls, simulated in
        Icarus, as the subcircuit ``bedsa_phases`` for every gain and coarse
-       code, with a hold and a start offset. No block bench uses it yet.
-     - ``tests/test_phases.py``, pending ``bench_phases``
+       code, with a hold and a start offset. The settling bench runs nine
+       conversions on it; the loop, zero-input residue, comparator and
+       stress benches still type their controls.
+     - ``tests/test_phases.py``, ``residue_settling``, pending
+       ``bench_phases``
    * - R23
      - The leaf schematics are grids of net labels, and two are written by a
        program.
      - low
-     - The new cells and the preamplifier are drawn as circuits, the OTA is
-       hand-written and no longer generated. The bias, latch, interpolation,
-       drivers and array are still label grids.
-     - later work
+     - Every leaf schematic is drawn as a circuit, with wires, signal left
+       to right and supplies at top and bottom, each with its sizes' reasons.
+       The schematic writer is removed, and each redrawn cell netlists to the
+       same devices and nets as before.
+     - netlist comparison at the redraw
    * - R24
      - The DAC draws its charge from taps 10 and 6.
      - high
@@ -275,13 +283,13 @@ pending names the entry of ``signoff/pending`` that keeps it open.
    * - R26
      - Codes flagged valid before the converter has settled after reset.
      - medium
-     - DVALID stays low for eight conversions after reset, since the first
-       seven read wrong at tt. A bias-ready signal or a datasheet rule for
-       RST_N after power-up comes with the logic rework.
+     - DVALID stays low for eight conversions after reset, and the datasheet
+       requires RST_N to stay low until 2 us after VDD and VDDD reach 1.08 V.
+       The whole-converter power-up run is not made yet.
      - staircase rows, pending ``first_conversions``
    * - R27
      - The fine thermometer count sits inside the strobe-to-capture window.
      - medium
-     - Not changed yet. The count moves after the capture register with the
-       logic's testbench and flow.
-     - pending ``logic_flow``
+     - The raw bits are registered at capture, the count and add-one run as
+       a declared multicycle path, and DOUT is registered at slot 5.
+     - ``logic_failures``, ``setup_slack``, ``hold_slack``

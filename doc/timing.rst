@@ -5,11 +5,14 @@ BEDSA conversion timing
 1. Phases
 =========
 
-A conversion takes 20 CLK periods. The sequencer registers its 24 controls on
-the rising CLK edge that starts each slot, and each phase driver delays the
-rising edge of its control by at least 200 ps, so that a control that rises on
-the same edge as another falls never overlaps it. The controls are high in the
-slots listed below, slot k running from k to k+1 ns.
+A conversion takes 20 CLK periods. The slot count is a parity bit and a
+five-bit Johnson pair counter. Each control and the strobe is a register in
+one of three clock-gated groups (sampling, holding, comparator), each group
+clocked only at the edges where one of its controls changes, so every control
+leaves the logic on a clock-to-Q edge within one window of about 0.2 ns. Each
+phase driver delays the rising edge of its control by at least 200 ps, so that
+a control that rises on the same edge as another falls never overlaps it. The
+controls are high in the slots listed below, slot k running from k to k+1 ns.
 
 .. list-table::
    :header-rows: 1
@@ -52,12 +55,22 @@ slots listed below, slot k running from k to k+1 ns.
      - 9 and 0
      - latch clock, coarse at 9 ns and fine at 20 ns
 
-The coarse bits are captured on the edge that starts slot 11 and drive the DAC
-from slot 12. The fine bits are captured on the edge that starts slot 2 of the
-next conversion, 2 ns after the fine strobe, while the set-reset latches hold
-them. DOUT is registered at slot 3 with DVALID high for that period, so the
-latency is one conversion and 3 CLK periods. DVALID stays low for the first two
-conversions after reset, and GAIN is read only at the start of Phi1.
+The raw coarse bits are registered on the edge that starts slot 11, with no
+logic between the latches and the registers, and the DAC lines are loaded at
+slot 12 from the count of the latch outputs, a path declared over three
+periods from the coarse strobe. The raw fine bits are registered on the edge
+that starts slot 2 of the next conversion, 2 ns after the fine strobe, while
+the set-reset latches hold them. The thermometer counts and the add-one run
+over the next cycles as a declared multicycle path, and DOUT is registered on
+the edge that starts slot 5, with DVALID high for that period. The latency is
+22 CLK periods from the sampling edge. Slot 0 of the first conversion starts on
+the third rising edge after RST_N rises, DVALID stays low for the first eight
+conversions after reset, and GAIN is taken on the edge that starts slot 18 for
+the next conversion.
+
+RST_N must stay low until 2 us after VDD and VDDD reach 1.08 V, the bias
+start-up limit. The eight blanked conversions cover the offset storage and the
+common-mode loops after the bias has settled.
 
 2. Comparator coding
 ====================
