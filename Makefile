@@ -144,6 +144,14 @@ crossings: all
 # signoff prints the pending list with its verdict, and only SIGNOFF PASS is a
 # sign-off.
 
+# The main job: the whole converter on transistors converts the 96-step
+# staircase at tt, gain 4, and prints its codes and figures.
+
+.PHONY: convert
+
+convert: all
+	signoff sim signoff/bedsa.toml staircase --corner tt --at gain=4 --out $(BUILD)/signoff/convert
+
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
