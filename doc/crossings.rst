@@ -98,13 +98,13 @@ corner as it is at the specification's own corners.
    * - settling: residue error
      - at most 4 mV
      - 0.18 mV
-     - SETTLING_SS_COLD_BCS
-     - SETTLING_FF_COLD_WCS
+     - 0.33 mV
+     - 1.00 mV
    * - settling: tap error
      - at most 0.3 mV
      - 2.54 mV
-     - TAP_SS_COLD_BCS
-     - TAP_FF_COLD_WCS
+     - 2.49 mV
+     - 5.68 mV
 
 The comparator bench's offset figure is a bisection without mismatch here
 (plus or minus 0.05 mV), so it says nothing about the offset row. The output

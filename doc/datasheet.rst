@@ -197,37 +197,25 @@ which covers the loops but not a supply ramp.
 4.1 Runs
 --------
 
-The figures below come from the runs listed here.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 90
-
-   * - Run
-     - Description
-   * - CI
-     - The last CI run of the second cut (``.ci/run``, which runs ``make test``
-       and ``signoff run signoff/bedsa.toml``) in a clean clone, on the
-       schematic. Where a row fails at one corner it prints no figure of its
-       own, and the loop figures at tt and ss_cold are read from that bench's
-       logs in the same run.
-   * - ron
-     - ``make ron`` outside CI, on the schematic with the gate lines as built.
-   * - pending
-     - No figure yet. The row stands in ``signoff/pending`` with the reason.
+Every figure below comes from the CI run of this cut: ``.ci/run`` in a clean
+clone, which runs ``make test`` and then ``signoff run`` on
+``signoff/bedsa.toml`` and ``signoff/bedsa_mdac.toml``. The converter's rows
+are simulated on the schematic (xschem netlists, kit devices and estimated
+wire loads), although the specification calls for the extracted core in the
+rows marked so, and the core's own row is simulated on its extraction. The
+model rows come from the Python model with parameters from block runs at the
+same corner. A row that misses stands in ``signoff/pending`` with its reason.
 
 4.2 Rows
 --------
 
-Every row of the specification and of the project is listed below with its limit,
-its view and its figure at each corner. The view is the schematic (xschem
-netlists, kit devices and estimated wire loads) for every figure of this cut,
-although the rows marked extracted call for the drawn MDAC core. A dash marks a
-corner at which the row is not judged.
+Every row of the specification and of the project is listed below with its
+limit, its view and its figure at each corner. A dash marks a corner at which
+the row is not judged.
 
 .. list-table::
    :header-rows: 1
-   :widths: 17 12 11 10 10 10 10 10 10
+   :widths: 16 11 15 10 10 10 10 18
 
    * - Row
      - Limit
@@ -236,224 +224,183 @@ corner at which the row is not judged.
      - ss_hot
      - ss_cold
      - ff_cold
-     - Run
      - Status
    * - staircase_gain4
      - <= 1 LSB
-     - extracted (schematic so far)
-     - 0.83
-     - 29.5
-     - 15.5
+     - schematic (extracted called for)
      - 0.50
-     - CI
-     - missed
+     - 1.17
+     - 1.83
+     - 0.50
+     - missed at ss_hot and ss_cold
    * - staircase_typical
      - <= 1 LSB
-     - extracted (schematic so far)
-     - 2.17 at gain 1, 1.50 at gain 2, 0.83 at gain 4
+     - schematic (extracted called for)
+     - 0.50 at gains 1, 2 and 4
      - \-
      - \-
      - \-
-     - CI
-     - missed
+     - met
    * - power
      - <= 5 mW
-     - extracted (schematic so far)
-     - see signoff/pending
+     - schematic and routed logic
+     - 4.29
      - \-
      - \-
      - \-
-     - pending
-     - open
+     - met
    * - residue_settling
      - <= 4 mV
-     - extracted (schematic so far)
-     - 1.49
-     - fails, OTA common mode collapsed
-     - fails, OTA railed
-     - 0.26
-     - CI
-     - missed
+     - schematic (extracted called for)
+     - 0.53
+     - 2.92
+     - 2.29
+     - 0.13
+     - met
    * - core_residue_settling
      - <= 4 mV
-     - extracted
-     - see signoff/pending
-     - see signoff/pending
-     - see signoff/pending
-     - see signoff/pending
-     - pending
-     - open
+     - extracted core
+     - 0.59
+     - fails, 59.6 mV for 94 mV
+     - fails, no residue
+     - 0.25
+     - missed at ss_hot and ss_cold
    * - phase_margin
      - >= 55 deg
-     - extracted (schematic so far)
-     - 81.5
-     - no operating point
-     - 77.3
-     - operating point check failed
-     - CI
-     - missed
+     - schematic (extracted called for)
+     - 78.4
+     - 81.0
+     - 74.0
+     - 76.6
+     - met
    * - cm_phase_margin
      - >= 45 deg
-     - extracted (schematic so far)
-     - 73.0
-     - no operating point
-     - 73.7
-     - operating point check failed
-     - CI
-     - missed
+     - schematic (extracted called for)
+     - 79.3
+     - 79.5
+     - 79.6
+     - 78.3
+     - met
    * - bias_startup
      - <= 2 us
      - schematic
+     - 0.95
+     - 0.95
+     - 0.95
      - 0.94
-     - 0.98
-     - 1.06
-     - 0.96
-     - CI
      - met
    * - comparator_offset
      - sigma <= 3 mV
-     - schematic
+     - schematic, 30 seeds
      - \-
-     - 2.13 (30 seeds)
-     - 2.00 (30 seeds)
+     - 2.18
+     - 2.09
      - \-
-     - CI
      - met
    * - dnl_yield
      - >= 95 %
-     - model
+     - model, 200 instances
      - \-
-     - see signoff/pending
-     - see signoff/pending
+     - 99.5
+     - 99.5
      - \-
-     - pending
-     - open
+     - met
    * - sndr
      - >= 33 dB
-     - model
+     - model, .noise estimate
      - \-
-     - see signoff/pending
-     - see signoff/pending
+     - 35.1
+     - 35.1
      - \-
-     - pending
-     - open
+     - met
    * - sfdr (stretch)
      - >= 40 dB
-     - model
+     - model, .noise estimate
      - \-
-     - see signoff/pending
-     - see signoff/pending
+     - 46.0
+     - 44.7
      - \-
-     - pending
-     - open
+     - met
    * - model_agreement
      - <= 1 LSB
-     - model against the staircase
-     - see signoff/pending
-     - see signoff/pending
-     - see signoff/pending
-     - see signoff/pending
-     - pending
-     - open
-   * - logic_failures, logic_unknowns
+     - model and schematic
+     - 1
+     - 1
+     - 2
+     - 1
+     - missed at ss_cold
+   * - logic_failures
      - 0
      - RTL
-     - see signoff/pending
+     - 0
      - \-
      - \-
      - \-
-     - pending
-     - open
-   * - setup_slack, hold_slack
+     - met
+   * - logic_unknowns
+     - 0
+     - RTL
+     - 0
+     - \-
+     - \-
+     - \-
+     - met
+   * - setup_slack
      - >= 0 ns
-     - routed
-     - see signoff/pending
+     - routed, slow and fast timing corners
+     - -0.022
      - \-
      - \-
      - \-
-     - pending
-     - open
+     - missed
+   * - hold_slack
+     - >= 0 ns
+     - routed, slow and fast timing corners
+     - +0.009
+     - \-
+     - \-
+     - \-
+     - met
    * - route_violations
      - 0
      - routed
-     - see signoff/pending
+     - 0
      - \-
      - \-
      - \-
-     - pending
-     - open
-   * - residue_offset
-     - every seed within +-6.25 mV
+     - met
+   * - residue_offset (project)
+     - within 6.25 mV, 30 seeds
      - schematic
-     - sigma 6.0 mV, -10.2 to +14.7 mV, 10 of 30 seeds outside
+     - sigma 3.55 mV, -6.93 to +9.15 mV, 3 outside
      - \-
      - \-
      - \-
-     - CI
      - missed
-   * - output_common_mode
-     - within +-20 mV
+   * - output_common_mode (project)
+     - within 20 mV
      - schematic
-     - -4.5
-     - -516 (collapsed)
-     - -7.6
-     - operating point check failed
-     - CI
+     - -119
+     - -94
+     - -83
+     - -151
      - missed
-   * - device_stress
+   * - device_stress (project)
      - <= 0 mV over VDD
      - schematic
      - 108
      - 109
-     - 132
-     - 100
-     - CI
+     - 131
+     - 102
      - missed
-   * - metastability
+   * - metastability (project)
      - 0 bad bits
      - schematic
      - 0
      - 0
      - 0
      - 0
-     - CI
      - met
-
-The staircase errors are the worst step at each corner. At tt the worst steps
-are step 80 (code 54) at gain 4, step 19 (code 11) at gain 2 and step 75 (code
-52) at gain 1. At ss_hot and ss_cold the OTA common mode collapses or rails, so
-the codes are wrong from the first step, and the settling bench fails a final
-residue more than 20 mV from the expected one (1.7 and 0 mV for 94 mV). The
-noise in the model rows is an estimate from .noise, because ngspice has no
-periodic noise analysis.
-
-The switch on-resistance from the ron run is listed below in ohm, at ss_cold
-and then ss_hot. The fixed-level switches serve 0.55 to 0.65 V only, where they
-meet the 500 ohm budget.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Switch
-     - 0.4 V
-     - 0.6 V
-     - 0.8 V
-   * - input bootstrap
-     - 303 / 327
-     - 337 / 356
-     - 376 / 390
-   * - VCM line
-     - 124 / 138
-     - 294 / 277
-     - 2730 / 1390
-   * - DAC line
-     - 105 / 120
-     - 202 / 205
-     - 803 / 606
-   * - output reset
-     - 116 / 130
-     - 242 / 237
-     - 1255 / 834
 
 4.3 Plots
 ---------
@@ -469,19 +416,16 @@ the model's block decks on the header and netlist of one signoff run.
 
 .. figure:: staircase_error.png
 
-   Staircase code error against step at gain 4, transistors on the schematic.
-   The legend names each trace's corner and run. Both traces come from
-   ``signoff sim`` staircase runs outside CI, the tt trace with the earlier OTA
-   (130 fF Miller capacitors, worst step 0.83 LSB) and the ss_hot trace with
-   the present one (110 fF, worst step 1.17 LSB).
+   Staircase code error against step at gain 4, transistors on the schematic,
+   from the staircase runs of the CI run at the four corners (worst steps 0.50
+   LSB at tt and ff_cold, 1.17 at ss_hot and 1.83 at ss_cold).
 
 .. figure:: model_dnl_inl.png
 
    DNL and INL of the model at ss_hot, gain 4, with parameters from block runs
-   on the schematic netlist of a ``signoff sim`` model run outside CI, which
-   has the earlier OTA (130 fF Miller capacitors). The dotted trace is the
-   model bench's first mismatch instance, with the comparator sigma of that
-   run's ten seeded comparator runs.
+   on the header and schematic netlist of the CI run's model bench. The dotted
+   trace is the model bench's first mismatch instance, with the comparator
+   sigma of that run's seeded comparator runs.
 
 .. figure:: model_spectrum.png
 
@@ -496,9 +440,9 @@ The power of each block at tt is listed below against its budget. The analog
 figures come from the benches of the CI run, each block in its own bench, and
 the rest of the analog power is the staircase's supply and reference power less
 those three. The logic figure is the routed logic's power from the flow's
-report (``build/flow/reports/power_typ.rpt``) of a flow run outside CI. The
-power row itself adds the logic to the staircase's own supply and reference
-power and stands in ``signoff/pending``.
+report (``build/flow/reports/power_typ.rpt``) of the same run, with the
+workload testbench's activity. The power row adds the logic to the staircase's
+own supply and reference power (2.68 mW) and reads 4.29 mW, within 5 mW.
 
 .. list-table::
    :header-rows: 1
@@ -510,27 +454,28 @@ power and stands in ``signoff/pending``.
      - Run
    * - OTA and SC-CMFB
      - 1.2 mW
-     - 0.89 mW
+     - 0.98 mW
      - CI, bias_startup bench
    * - Bias and V03 buffer
      - 0.2 mW
-     - 0.11 mW
+     - 0.14 mW
      - CI, bias_startup bench
    * - Comparator bank
      - 1.5 mW
-     - 1.25 mW
+     - 1.23 mW
      - CI, comparator bench
    * - Ladder, phase drivers, boosters and clock buffer
      - 0.5 mW
-     - 0.51 mW
-     - CI, staircase at gain 4 (2.76 mW) less the blocks above
+     - 0.33 mW
+     - CI, staircase at gain 4 (2.68 mW) less the blocks above
    * - Routed logic
      - 0.8 mW
      - 1.61 mW
-     - flow report outside CI
+     - CI, flow report
 
-The logic is above its 0.8 mW budget in this report, most of it the internal
-power of its registers.
+The logic is above its 0.8 mW budget, most of it the slot counter and the
+control registers clocked at 1 GHz, and the analog blocks are under theirs, so
+the whole stays within the 5 mW limit.
 
 6. Layout
 =========

@@ -211,15 +211,16 @@ pending names the entry of ``signoff/pending`` that keeps it open.
      - high
      - Traced on the first cut to a DAC step 2.2% short, fine auto-zero taps
        9 to 11 mV off after the auto-zero kick, preamplifier memory of the
-       held sample and a held sample 1% low. The new comparators reach codes
-       0 and 63 within 0.5 LSB, but fine codes 3 and 6 are 0.83 LSB off and
-       the row is still missed.
-     - ``staircase_typical``, pending
+       held sample and a held sample 1% low. With the new comparators and
+       the reworked OTA the staircase reads 0.50 LSB at tt at gains 1, 2 and
+       4 in the CI run, as an ideal quantizer does.
+     - ``staircase_typical``
    * - R18
      - CI time with a separate model staircase.
      - high
      - The lock takes the agreement from the staircase run itself. The
-       staircase is still about 37 CPU minutes.
+       staircase with the model's block runs takes 37 to 42 CPU minutes in
+       the CI run, with eight cores loaded.
      - pending ``staircase_cpu``
    * - R19
      - The phase margin from the overshoot of a small step reads 74.9 deg for
@@ -238,7 +239,8 @@ pending names the entry of ``signoff/pending`` that keeps it open.
        first-stage node and the storage settles within Phi1 at every corner
        (with 860 fF it swung from conversion to conversion at the slow
        corners).
-     - ``residue_offset``
+     - ``residue_offset``, pending (CI run: sigma 3.55 mV, 3 of 30 seeds
+       outside 6.25 mV, from 10 before)
    * - R21
      - The held output common mode sits 78 mV below VCM at tt.
      - medium
@@ -269,10 +271,11 @@ pending names the entry of ``signoff/pending`` that keeps it open.
    * - R24
      - The DAC draws its charge from taps 10 and 6.
      - high
-     - Measured: the taps are 3.2 to 3.9 mV off at the end of Phi3, set
-       mostly by the comparator auto-zero kicks and the ladder's slow mode. A
-       larger decoupling made the residue worse. Boosters take no charge from
-       the taps.
+     - Measured: the taps are 3.1 to 4.2 mV off at the end of Phi3 in the CI
+       run, set mostly by the comparator auto-zero kicks and the ladder's slow
+       mode. A larger decoupling made the residue worse. Boosters take no
+       charge from the taps. The residue settling row is met at every corner
+       with this tap error inside it.
      - ``settling.tap_error_mv``, pending ``tap_error``
    * - R25
      - CPU time of six staircases and the extraction.

@@ -378,3 +378,67 @@ unless said otherwise.
      - Open. The output swing still fits (the low output stays above
        0.4 V); the storage switch's charge needs a dummy or a storage point
        the CMFB can correct.
+
+3.2 Logic
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The routed logic drew 7.65 mW at the typical corner with the
+       testbench's activity, more than the converter's whole 5 mW.
+     - About 80 flip-flops clocked every cycle at 1 GHz (5.24 mW of internal
+       power) and a clock tree over all of them (2.14 mW).
+     - A parity bit and a Johnson pair counter count the slots, and the
+       control, capture and output registers sit behind four kit clock
+       gates, each opened only at the edges where its group changes:
+       1.61 mW.
+   * - With the controls decoded from the counter, they left the logic
+       between 0.64 and 1.25 ns after the clock at the slow corner.
+     - One gate level of decode with unequal loads; a 0.6 ns spread lets a
+       control that must fall before its partner rises come after it,
+       which the drivers' 200 ps of non-overlap cannot cover.
+     - Every control and the strobe is a register again, on the gated
+       clocks, with each corner's outputs held to a 0.2 ns window by
+       minimum and maximum output delays (0.190 ns slow, 0.076 ns fast).
+   * - Setup missed by 0.194 ns at the slow corner, and hold by 0.024 ns
+       at the fast corner.
+     - Control outputs against their window, and a fast path into the
+       output group.
+     - Hold delay cells on the edge decodes. The sampling group's gate
+       enable still misses setup by 0.022 ns (open).
+
+3.3 MDAC core layout
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first whole core was 1,250 um long, with 274 fF on each output
+       and 330 to 424 fF on each bottom-plate net.
+     - Every block in one row south of the array, every net on one long
+       channel.
+     - Switches at their bottom-plate exits west of the array, boosters
+       beside their switches, the OTA east next to the summing nodes and
+       outputs: 68,109 um2, outputs 118 to 134 fF, bottom plates 63 to
+       77 fF.
+   * - The extracted core's residue settled to 136 mV instead of 94 mV at
+       tt.
+     - P1 coupled 7.3 fF to D1M and 0.2 fF to D1P, P1H coupled unequally
+       into the hold nodes, and VOP coupled 11 fF to D1M.
+     - Switch rows reordered for equal coupling on both sides: 0.91 mV at
+       tt on the two-conversion bench.
+   * - The extracted core gives no residue at ss_cold and 59.6 mV for
+       94 mV at ss_hot.
+     - Not traced. The extracted first-stage nodes (126 fF), outputs
+       (134 fF) and P1H line (59 fF) are far above the schematic's
+       estimates, which the OTA and the P1 booster were sized for.
+     - Open. The converter's configuration keeps the core's schematic.
