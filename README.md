@@ -98,8 +98,8 @@ The converter has the ports listed below.
 1. The staircase misses at the slow corners only. At ss_hot the lower codes sit
    about 0.7 LSB low and the upper ones about 0.7 LSB high, a gain error of
    about 2% that is not traced yet; at ss_cold the worst code is step 18,
-   code 10. Every other row of the converter on transistors is met at every
-   corner it names.
+   code 10. Every other specification row of the converter on transistors is
+   met at every corner it names.
 2. The core's own bench on its extraction meets its row at tt and ff_cold. At
    the slow corners the extracted core fails, with extracted loads far above
    the schematic's estimates (first-stage nodes 126 fF, outputs 134 fF, P1H
