@@ -32,24 +32,25 @@ def figure(text, name, bench):
     return int(values[0])
 
 
+def read_bench(text, bench, count, least, result):
+    """The result figure of a testbench that finished and made at least
+    'least' of its 'count'."""
+    if not re.search(rf"(?m)^{bench} done$", text):
+        raise BenchError(f"{bench}: did not finish")
+    made = figure(text, count, bench)
+    if made < least:
+        raise BenchError(f"{bench}: {made} {count}, fewer than {least}")
+    return figure(text, result, bench)
+
+
 def read_main(text):
     """Failures of the self-checking testbench, from its output."""
-    if not re.search(r"(?m)^logic_tb done$", text):
-        raise BenchError("logic_tb: did not finish")
-    checks = figure(text, "checks", "logic_tb")
-    if checks < CHECKS_LEAST:
-        raise BenchError(f"logic_tb: {checks} checks, fewer than {CHECKS_LEAST}")
-    return figure(text, "failures", "logic_tb")
+    return read_bench(text, "logic_tb", "checks", CHECKS_LEAST, "failures")
 
 
 def read_reset(text):
     """Output bits that the reset test saw unknown, from its output."""
-    if not re.search(r"(?m)^logic_reset_tb done$", text):
-        raise BenchError("logic_reset_tb: did not finish")
-    samples = figure(text, "samples", "logic_reset_tb")
-    if samples < SAMPLES_LEAST:
-        raise BenchError(f"logic_reset_tb: {samples} samples, fewer than {SAMPLES_LEAST}")
-    return figure(text, "unknown_outputs", "logic_reset_tb")
+    return read_bench(text, "logic_reset_tb", "samples", SAMPLES_LEAST, "unknown_outputs")
 
 
 def simulate(top, bench, work):
