@@ -5,7 +5,8 @@ BEDSA MDAC residue settling at gain 4
 * Nine conversions from power-up with the coarse code N = 6, then the last
 * residue phase is held for 40 ns so that its final value can be read. The
 * controls come from the sequencer, and the comparators, ladder, bias and
-* phase drivers are the converter's own.
+* phase drivers are the converter's own. The drawn core's configuration runs
+* this deck as its core_settling bench, on the core's extraction.
 
 .include $ROOT/spice/bedsa_mdac.spice
 .include $ROOT/spice/bedsa_cmpbank.spice
