@@ -51,7 +51,8 @@ $(BUILD)/logic/bedsa_logic.vvp: $(LOGIC_SOURCES)
 # ------------------------------------------------------------------------------
 # The kit's OpenROAD flow places and routes the logic, times it at the slow and
 # fast corners and writes the power report that the staircase's power figure
-# reads. flow.py only brings build/flow up to date.
+# reads, and the clock-to-output report from which the staircase sets the
+# co-simulation's output delays. flow.py only brings build/flow up to date.
 
 FLOW_SOURCES := $(LOGIC_SOURCES) $(wildcard flow/*) benches/logic_workload_tb.sv
 
@@ -117,18 +118,24 @@ layout-png: $(BUILD)/layout/bedsa_mdac.gds
 # ------------------------------------------------------------------------------
 # Runs outside CI
 # ------------------------------------------------------------------------------
-# Switch on-resistance at the slow corners, and each block's shortest bench at
-# the corner crossings. Neither has a row; their figures are recorded by hand.
+# Switch on-resistance at the slow corners, the power-up run at ss_cold and
+# ff_cold, and each block's shortest bench at the corner crossings. None has a
+# row; their figures are recorded in doc/.
 
 EXTRA     := signoff/extra/bedsa_extra.toml
 CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs
 CROSSING_BENCHES := bias_startup comparator settling mdac_loop
 
-.PHONY: ron crossings
+.PHONY: ron powerup crossings
 
 ron: all
 	for corner in ss_cold ss_hot; do \
 	    signoff sim $(EXTRA) ron --corner $$corner || exit 1; \
+	done
+
+powerup: all
+	for corner in ss_cold ff_cold; do \
+	    signoff sim $(EXTRA) powerup --corner $$corner || exit 1; \
 	done
 
 crossings: all

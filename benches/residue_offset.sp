@@ -6,8 +6,7 @@ BEDSA MDAC zero-input residue at gain 4
 .include $ROOT/spice/bedsa_mdac.spice
 .include $ROOT/spice/bedsa_cmpbank.spice
 .include $ROOT/spice/bedsa_drivers.spice
-
-.param h    = {vddd}
+.include $ROOT/build/phases/bedsa_phases.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -33,65 +32,12 @@ rinp   inp_s vinp 50
 vinn   inn_s 0 0.6
 rinn   inn_s vinn 50
 
-* ==============================================================================
-* Phase controls
-* ==============================================================================
-* Gain 4 and coarse code 3, whose DAC step is zero. Edges are 50 ps and the
-* drivers add the non-overlap. Two sources in series make a control with two
-* pulses in one conversion.
-vc0   c0_s  0     pulse(0 {h} 0   50p 50p 2.95n 20n)
-vc1   c1_s  0     pulse(0 {h} 0   50p 50p 3.95n 20n)
-vc2   c2_s  0     pulse(0 {h} 0   50p 50p 3.95n 20n)
-vc3   c3_s  0     pulse(0 {h} 0   50p 50p 3.95n 20n)
-vc4   c4_s  0     pulse(0 {h} 0   50p 50p 3.95n 20n)
-vc5   c5_s  0     pulse(0 {h} 4n  50p 50p 7.95n 20n)
-vc6   c6_s  0     pulse(0 {h} 4n  50p 50p 7.95n 20n)
-vc7   c7_s  0     pulse(0 {h} 4n  50p 50p 7.95n 20n)
-vc8   c8_s  0     {h}
-vc9   c9_s  0     {h}
-vc10  c10_s 0     0
-vc11  c11_s 0     0
-vc12  c12_s 0     0
-vc13  c13_s 0     pulse(0 {h} 12n 50p 50p 7.95n 20n)
-vc14  c14_s 0     pulse(0 {h} 12n 50p 50p 7.95n 20n)
-vc15  c15_s 0     0
-vc16  c16_s 0     pulse(0 {h} 12n 50p 50p 7.95n 20n)
-vc17  c17_s 0     0
-vc18  c18_s 0     pulse(0 {h} 12n 50p 50p 7.95n 20n)
-vc19  c19_s c19_t pulse(0 {h} 4n  50p 50p 4.95n 20n)
-vc19t c19_t 0     pulse(0 {h} 12n 50p 50p 7.95n 20n)
-vc20  c20_s 0     pulse(0 {h} 1n  50p 50p 2.95n 20n)
-vc21  c21_s 0     pulse(0 {h} 10n 50p 50p 1.95n 20n)
-vc22  c22_s c22_t pulse(0 {h} 1n  50p 50p 2.95n 20n)
-vc22t c22_t 0     pulse(0 {h} 10n 50p 50p 1.95n 20n)
-vc23  c23_s c23_t pulse(0 {h} 9n  50p 50p 0.95n 20n)
-vc23t c23_t 0     pulse(0 {h} 0   50p 50p 0.95n 20n)
-
-rc0   c0_s  c0  50
-rc1   c1_s  c1  50
-rc2   c2_s  c2  50
-rc3   c3_s  c3  50
-rc4   c4_s  c4  50
-rc5   c5_s  c5  50
-rc6   c6_s  c6  50
-rc7   c7_s  c7  50
-rc8   c8_s  c8  50
-rc9   c9_s  c9  50
-rc10  c10_s c10 50
-rc11  c11_s c11 50
-rc12  c12_s c12 50
-rc13  c13_s c13 50
-rc14  c14_s c14 50
-rc15  c15_s c15 50
-rc16  c16_s c16 50
-rc17  c17_s c17 50
-rc18  c18_s c18 50
-rc19  c19_s c19 50
-rc20  c20_s c20 50
-rc21  c21_s c21 50
-rc22  c22_s c22 50
-rc23  c23_s c23 50
-* ==============================================================================
+* ------------------------------------------------------------------------------
+* Phase controls from the sequencer
+* ------------------------------------------------------------------------------
+* Gain 4 and coarse code 3, whose DAC step is zero.
+xphase c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 0
++ bedsa_phases gain=4 code=3 vddd={vddd}
 
 * ------------------------------------------------------------------------------
 * Converter blocks around the MDAC

@@ -103,17 +103,16 @@ end
 echo "residue_error_mv = $&error_mv"
 echo "residue_final_mv = $&final_mv"
 
-* DAC taps at the end of Phi3 against their settled values
+* DAC reference at the end of Phi3 against its settled value
+* The DAC puts T10 on one side and T6 on the other, so the residue sees only
+* T10 - T6. The taps' common-mode shift is printed on its own.
 meas tran t10_end   find v(t10) at=179.95n
 meas tran t10_final find v(t10) at=219.95n
 meas tran t6_end    find v(t6)  at=179.95n
 meas tran t6_final  find v(t6)  at=219.95n
-let tap10_mv = 1e3*abs(t10_end - t10_final)
-let tap6_mv  = 1e3*abs(t6_end - t6_final)
-let tap_error_mv = tap10_mv
-if tap6_mv > tap10_mv
-  let tap_error_mv = tap6_mv
-end
+let tap_error_mv  = 1e3*abs((t10_end - t6_end) - (t10_final - t6_final))
+let tap_common_mv = 1e3*abs((t10_end + t6_end)/2 - (t10_final + t6_final)/2)
 echo "tap_error_mv = $&tap_error_mv"
+echo "tap_common_mv = $&tap_common_mv"
 .endc
 .end

@@ -5,6 +5,7 @@
 """Transistor staircase and its agreement with the model at one corner."""
 
 import argparse
+import importlib.util
 import os
 import re
 import resource
@@ -19,6 +20,8 @@ sys.path.insert(0, str(ROOT))
 from model import blocks, converter  # noqa: E402
 
 DECK = ROOT / "benches" / "staircase.sp"
+CLOCK_TO_OUTPUT = ROOT / "build" / "flow" / "reports" / "clock_to_output.rpt"
+BRIDGE_FILE = "bridge_delays.spice"
 FULL_SCALE = 0.8
 LSB = FULL_SCALE / 64
 STEPS = 96
@@ -27,8 +30,24 @@ SAMPLE_LEAD = 19e-9
 COLUMNS = ("dout5", "dout4", "dout3", "dout2", "dout1", "dout0", "dvalid", "stair")
 
 
+# Routed delays of the logic's outputs
+# Liberty corner of the flow for each MOS corner of the kit, and the delays
+# that bedsa_digital.spice adds to the routed arrival on its own.
+LOGIC_CORNERS = {"mos_tt": "typ", "mos_ss": "slow", "mos_ff": "fast"}
+COSIM_DELAY_NS = 0.050
+OUTPUT_RAMP_NS = 0.050
+SHORTEST_DELAY_NS = 0.001
+
+
 class DataError(Exception):
     pass
+
+
+def load_flow():
+    spec = importlib.util.spec_from_file_location("flow", ROOT / "flow" / "flow.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 # ==============================================================================
@@ -56,6 +75,59 @@ def inline(text, root, seen=()):
     return "\n".join(lines)
 
 
+# ==============================================================================
+# Bridge delays
+# ==============================================================================
+
+def logic_corner(header):
+    """The flow's Liberty corner for a signoff header, from the MOS corner that
+    its .lib lines name."""
+    names = set(re.findall(r"(?im)^\s*\.lib\s+\S*cornerMOS\w*\.lib\s+(\S+)\s*$", header))
+    if not names:
+        raise DataError("the header names no MOS corner")
+    unknown = sorted(name for name in names if name.lower() not in LOGIC_CORNERS)
+    if unknown:
+        raise DataError(f"no routed logic corner for {', '.join(unknown)}")
+    corners = {LOGIC_CORNERS[name.lower()] for name in names}
+    if len(corners) != 1:
+        raise DataError(f"the header mixes MOS corners {', '.join(sorted(names))}")
+    return corners.pop()
+
+
+def bridge_delays(report_text, corner, source="clock_to_output.rpt"):
+    """{bit: (rise, fall)} in ns that each output's delay model adds after
+    d_cosim, so that its edge crosses VDDD/2 at the routed clock-to-output."""
+    flow = load_flow()
+    try:
+        arrivals = flow.read_edge_arrivals(report_text, corner, source)
+    except flow.FlowError as error:
+        raise DataError(str(error)) from None
+    delays = {}
+    for bit, edges in arrivals.items():
+        delays[bit] = tuple(arrival - COSIM_DELAY_NS - OUTPUT_RAMP_NS / 2 for arrival in edges)
+        if min(delays[bit]) < SHORTEST_DELAY_NS:
+            raise DataError(f"{source}: out[{bit}] at {corner} arrives at {min(edges):.4f} ns, "
+                            "before the bridges' own delay")
+    return delays
+
+
+def bridge_models(header, report):
+    """The delay models of the logic's outputs for the header's corner, from the
+    routed clock-to-output report."""
+    corner = logic_corner(header)
+    try:
+        text = Path(report).read_text()
+    except OSError as error:
+        raise DataError(f"routed clock-to-output: {error}") from None
+    delays = bridge_delays(text, corner, Path(report).name)
+    lines = [f"* {BRIDGE_FILE} written by benches/staircase.py from {Path(report).name} at the {corner} corner",
+             f"* output delays after d_cosim ({COSIM_DELAY_NS * 1e3:.0f} ps) and half the "
+             f"output ramp ({OUTPUT_RAMP_NS * 1e3:.0f} ps), in ns"]
+    for bit, (rise, fall) in sorted(delays.items()):
+        lines.append(f".model bedsa_out{bit:<2} d_buffer rise_delay={rise:.4f}n fall_delay={fall:.4f}n")
+    return "\n".join(lines) + "\n"
+
+
 def staircase_deck(header, gain):
     """The staircase deck with the corner's header and cells, its own gain and
     supply values overridden at the end as signoff overrides them."""
@@ -66,12 +138,14 @@ def staircase_deck(header, gain):
     if "\n.end" not in body:
         raise DataError(f"{DECK}: no .end")
     body = body[:body.rindex("\n.end")]
-    return "\n".join([title, header, ".include cells.spice", body, *overrides, ".end", ""])
+    return "\n".join([title, header, ".include cells.spice", f".include {BRIDGE_FILE}", body, *overrides,
+                      ".end", ""])
 
 
-def run_staircase(folder, header, netlist, gain):
+def run_staircase(folder, header, netlist, gain, bridges):
     folder = Path(folder)
     (folder / "cells.spice").write_text(Path(netlist).read_text())
+    (folder / BRIDGE_FILE).write_text(bridges)
     (folder / "staircase_run.sp").write_text(staircase_deck(Path(header).read_text(), gain))
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "staircase_run.sp"], cwd=folder, stdout=log,
@@ -216,14 +290,16 @@ def main(argv=None):
     parser.add_argument("--vddd", type=float, default=os.environ.get("SIGNOFF_VDDD"))
     parser.add_argument("--gain", type=float, default=os.environ.get("SIGNOFF_GAIN"))
     parser.add_argument("--logic-power", default="build/flow/reports/power_typ.rpt")
+    parser.add_argument("--clock-to-output", default=str(CLOCK_TO_OUTPUT))
     args = parser.parse_args(argv)
     if not args.dir or args.vddd is None or args.gain is None:
         parser.error("needs --dir, --vddd and --gain (or SIGNOFF_DIR, SIGNOFF_VDDD and SIGNOFF_GAIN)")
     gain = int(round(args.gain))
     try:
         runner = blocks.environment_runner(Path(args.dir) / "blocks")
+        bridges = bridge_models(Path(runner.header).read_text(), args.clock_to_output)
         params, block_figures = blocks.measure(runner, gain=gain)
-        run_staircase(args.dir, runner.header, runner.netlist, gain)
+        run_staircase(args.dir, runner.header, runner.netlist, gain, bridges)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         lines = report(args.dir, args.vddd, params, args.logic_power)
     except (DataError, blocks.BlockError, converter.ModelError, OSError) as error:

@@ -136,11 +136,20 @@ let stress = 0
 * Boosters, one a line
 * ------------------------------------------------------------------------------
 
-foreach l vcma vcm2 vcm4 d4h d4l d2h d2l d1h d1l d1b p1
+foreach l vcma vcm2 vcm4 d4h d4l d2h d2l d1h d1l d1b p1 p1r
   set b = xmdac.xb{$l}
-  let gin  = v($l)
-  let ginb = v({$l}b)
-  let gout = v(xmdac.{$l}h)
+  set input = $l
+  set line = xmdac.{$l}h
+
+  * P1 also drives the output-reset booster, whose line is P1R
+  strcmp r $l p1r
+  if $r = 0
+    set input = p1
+    set line = xmdac.p1r
+  end
+  let gin  = v($input)
+  let ginb = v({$input}b)
+  let gout = v($line)
 
   let stress = vecmax(abs(gin - v({$b}.inbd)))
   if stress > worst
@@ -238,8 +247,9 @@ end
 * Switches on the boosted lines
 * ------------------------------------------------------------------------------
 
-foreach l vcma vcm2 vcm4 d4h d4l d2h d2l d1h d1l d1b p1
+foreach l vcma vcm2 vcm4 d4h d4l d2h d2l d1h d1l d1b p1 p1r
   set nodes = ( t10 t6 )
+  set line = xmdac.{$l}h
   strcmp r $l vcma
   if $r = 0
     set nodes = ( vcm xmdac.b1ap xmdac.b1bp xmdac.b1am xmdac.b1bm )
@@ -282,15 +292,20 @@ foreach l vcma vcm2 vcm4 d4h d4l d2h d2l d1h d1l d1b p1
   end
   strcmp r $l p1
   if $r = 0
+    set nodes = ( xmdac.xota.d1p xmdac.xota.d1m xmdac.xota.gp xmdac.xota.gm )
+  end
+  strcmp r $l p1r
+  if $r = 0
     set nodes = ( vcm vop vom )
+    set line = xmdac.p1r
   end
 
-  let gout = v(xmdac.{$l}h)
+  let gout = v($line)
   foreach n $nodes
     let stress = vecmax(abs(gout - v($n)))
     if stress > worst
       let worst = stress
-      set worstname = switch.{$l}h.$n
+      set worstname = switch.$line.$n
     end
   end
 end

@@ -288,8 +288,9 @@ pending names the entry of ``signoff/pending`` that keeps it open.
      - medium
      - DVALID stays low for eight conversions after reset, and the datasheet
        requires RST_N to stay low until 2 us after VDD and VDDD reach 1.08 V.
-       The whole-converter power-up run is not made yet.
-     - staircase rows, pending ``first_conversions``
+       The whole-converter power-up run with a 1 us ramp marks only codes
+       within 1 LSB at ss_cold and ff_cold (datasheet, section 3.3).
+     - staircase rows, ``make powerup``
    * - R27
      - The fine thermometer count sits inside the strobe-to-capture window.
      - medium

@@ -442,3 +442,151 @@ unless said otherwise.
        (134 fF) and P1H line (59 fF) are far above the schematic's
        estimates, which the OTA and the P1 booster were sized for.
      - Open. The converter's configuration keeps the core's schematic.
+
+4. Failures met on the slow-corner staircase, timing and CPU
+============================================================
+
+The failures below were met in this cut. Figures are from the schematic,
+from probe copies of the settling and staircase decks that save inner nodes,
+unless said otherwise.
+
+4.1 Whole converter and benches
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ss_hot the staircase reads about 0.8 LSB low in the lowest
+       coarse segment and high in the highest (1.17 LSB at worst, CI run),
+       and 1.83 LSB at ss_cold.
+     - Traced at ss_hot on the first 17 steps (staircase deck cut to
+       700 ns, residue saved). The residue at the fine strobe is 1.5 mV
+       above its ideal value at code 0 and 8 mV below it at code 10, a
+       residue that grows about 8% short of its step. The held sample is
+       1.5% low at a 260 mV output (the OTA's gain falls at that swing at
+       1.08 V), and the residue still moves 3.6 mV/ns when TRK falls,
+       with a time constant of about 1.45 ns. The OTA's GBW is 456 and
+       491 MHz at ss_cold and ss_hot against 616 at tt and 777 at
+       ff_cold (model block runs of the CI run), and the staircase error
+       follows it, because the bias resistor and the Miller capacitors
+       both move the wrong way at the wcs passives.
+     - Open. The OTA needs more GBW and more gain at full swing at the slow
+       corners, within the power left (0.7 mW at tt).
+   * - The tap error read 3.1 to 4.2 mV at the end of Phi3 at every corner.
+     - The figure took the worse of T10 and T6 alone. Both taps rise by 18
+       to 27 mV when the DAC lines' boosted gates turn on at 12.8 ns and
+       return with the ladder's common mode (about 3.6 ns at ss_hot), but
+       T10 - T6, which is all that the differential DAC passes to the
+       residue, is 99.51 mV at the end of Phi3 against 99.71 mV settled
+       at ss_hot.
+     - The settling bench prints the error of T10 - T6 as tap_error_mv and
+       the taps' common-mode shift as tap_common_mv. The common mode is
+       left, because the MDAC rejects it.
+   * - The fine auto-zero was suspected of sampling the taps after the DAC
+       lines had moved them.
+     - At ss_hot AZ opens at 12.1 ns, the fine input switches are off by
+       12.6 ns and the DAC gates rise at 12.7 ns, so the DAC does not reach
+       the sampled pairs. Preamplifier 3 still held 23.4 mV against 25.3 mV
+       of T9 - T8, its inputs not quite settled on the taps when AZ opened.
+     - None for the order. The 1.9 mV left on the pair is open.
+   * - The staircase still takes 37 to 42 CPU minutes (CI run).
+     - Of 482 s for the first 500 ns at tt, 426 s is device evaluation over
+       69,406 Newton iterations at 14,790 accepted and 2,479 rejected time
+       points. The clock alone sets 26 points a nanosecond through reset,
+       and converting adds 6.
+     - Not fixed. KLU in place of Sparse gives 462 s for the same slice
+       (7% less). The sine clock of section 2.4 voids the co-simulation.
+   * - With the first-stage tail raised to cut the residue settling at
+       ss_hot (attempt on the OTA's speed), the output common mode moved.
+     - Settling bench at ss_hot with the drawn core's switch-side wiring
+       added: 10.9 mV with the 40u tail, 6.3 mV with 60u, 4.5 mV with 80u
+       and 3.4 mV with 100u (the output sources raised with it gave 7.2 mV).
+       With 100u the loop bench read -45 mV of output common mode at
+       ss_cold and -37 mV at ff_cold, and the storage dummies retuned to 3u
+       spread it over -7 to +30 mV, beyond the 20 mV row.
+     - Not taken. The OTA keeps its 40u tail; its speed at the slow corners
+       is open.
+
+4.2 OTA
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The held output common mode sat 83 to 151 mV low.
+     - P1H lags P1 by 0.2 to 0.3 ns and falls slowly, so the load-gate
+       storage switches are still closed while the P1 edge disturbs D1P and
+       CMC, and then open with their own channel charge. GP and GM lose
+       11 to 18 mV, about 8 mV of output common mode for each.
+     - Dummy switches SDP and SDM (2.2u/0.13u, both ends on GP or GM) on a
+       local inverse of P1 whose slow pull-up rises after P1H has opened the
+       storage: -1.4, -0.4, +4.2 and +0.5 mV at tt, ss_hot, ss_cold and
+       ff_cold (loop bench). A CMC switch on P1H (-136 mV), SLP on the early
+       Phi1 (-66 mV), SC2 on P1H (-102 mV), a 4 fF coupling capacitor
+       (+25 mV at tt, about 15 mV apart over the corners) and a 4u dummy
+       (+62 mV) were tried first.
+   * - The zero-input residue still spreads beyond 6.25 mV over seeds.
+     - On seed 3 the residue is -0.37 mV with no OTA mismatch and -2.03 mV
+       with only the input pair matched, so about a fifth of the input
+       pair's offset is left after storage. The cause is not found.
+     - Open.
+
+4.3 MDAC core layout
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The extracted core gave no residue at ss_cold and 59.6 mV for 94 mV
+       at ss_hot.
+     - One booster drove P1H to five switch gates and 59 fF of wire, so P1H
+       reached 1.26 V at ss_cold against 1.43 V in the schematic, the
+       output reset stopped at 0.505 V, and in Phi3 the outputs ran to the
+       rail while the input pair's tail left saturation. CMC also carried
+       19.4 fF to P1, whose falling edge kicked the stored common mode. At
+       1.2 V the same extraction settled to 0.40 mV.
+     - A second P1 booster drives P1R to the three output resets, and the
+       CMC reset switch moved into the common-mode block (CMC 49 fF, 2.2 fF
+       to P1): 1.32, 1.94, 0.03 and 1.06 mV at tt, ss_hot, ss_cold and
+       ff_cold on the extracted core. Area 72,150 um2.
+   * - Raising the schematic's wire estimates toward the extraction broke
+       the converter's settling row at ss_cold.
+     - The extracted totals taken to ground gave 9.3 mV, the share to
+       supplies and bias lines 4.3 mV, and that share on the switch-side
+       nets alone 3.9 and 4.6 mV at ss_cold and ss_hot. To ground the
+       totals overstate what the drawn core does, which settles within
+       2 mV extracted.
+     - The estimates stay. The converter's rows move to the extracted core
+       once the OTA is faster at the slow corners.
+
+4.4 Logic
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The sampling group's clock-gate enable missed setup by 0.022 ns at
+       the slow corner.
+     - The kit's platform setting lets the resizer swap a cell only for one
+       of the same footprint, so the decode into the enable stayed at its
+       smallest drive. A registered enable, decoded a cycle early, loaded
+       the counter bits and missed by 0.06 to 0.15 ns.
+     - The flow allows other footprints: setup +0.0145 ns slow and
+       +0.100 ns fast, hold +0.0052 ns, logic power 1.618 mW, control
+       windows 0.173 ns slow and 0.069 ns fast.

@@ -58,5 +58,12 @@ export FASTROUTE_TCL = $(BEDSA_ROOT)/flow/fastroute.tcl
 override export DONT_USE_CELLS = sg13g2_sighold sg13g2_dfrbp_2 sg13g2_buf_8 sg13g2_buf_16 \
                                  sg13g2_inv_8 sg13g2_inv_16
 
+# Sizing
+# The platform lets the resizer swap a cell only for one of the same
+# footprint, which keeps the decode into the sampling gate's enable at its
+# smallest drive and misses set-up at the slow corner. Other footprints are
+# allowed here.
+override export MATCH_CELL_FOOTPRINT = 0
+
 # Fill without decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -160,30 +160,49 @@ def read_check_setup(text, source):
         raise FlowError(f"{source}: {problems[0]}")
 
 
-def read_clock_to_output(text, source):
-    """{corner: {group: (min, max)}} in ns for the groups of GROUPS, from the
-    per-port arrivals at each corner."""
+def read_arrivals(text, source):
+    """{(corner, bit): {"max", "min", "rise", "fall"}} in ns for every output
+    bit at every corner of BRIDGE_CORNERS, from clock_to_output.rpt."""
+    number_pattern = r"(-?\d+\.\d+)"
+    pattern = (rf"out\[(\d+)\]\s+(\w+)\s+max\s+{number_pattern}\s+min\s+{number_pattern}"
+               rf"\s+rise\s+{number_pattern}\s+fall\s+{number_pattern}")
     arrivals = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
-        match = re.fullmatch(r"out\[(\d+)\]\s+(\w+)\s+max\s+(\S+)\s+min\s+(\S+)", line.strip())
-        if not match:
+        match = re.fullmatch(pattern, line.strip())
+        if not match or match[2] not in BRIDGE_CORNERS or int(match[1]) >= OUTPUTS:
             raise FlowError(f"{source}:{number}: '{line}'")
-        try:
-            late, early = float(match[3]), float(match[4])
-        except ValueError:
-            raise FlowError(f"{source}:{number}: '{line}'") from None
-        arrivals[(match[2], int(match[1]))] = (early, late)
-    summary = {}
+        key = (match[2], int(match[1]))
+        if key in arrivals:
+            raise FlowError(f"{source}:{number}: out[{key[1]}] at {key[0]} a second time")
+        arrival = dict(zip(("max", "min", "rise", "fall"), (float(value) for value in match.groups()[2:])))
+        if not all(arrival["min"] <= arrival[edge] <= arrival["max"] for edge in ("rise", "fall")):
+            raise FlowError(f"{source}:{number}: an edge outside min and max in '{line}'")
+        arrivals[key] = arrival
     for corner in BRIDGE_CORNERS:
         missing = [bit for bit in range(OUTPUTS) if (corner, bit) not in arrivals]
         if missing:
             raise FlowError(f"{source}: no arrival at out{missing} at {corner}")
-        summary[corner] = {name: (min(arrivals[(corner, bit)][0] for bit in bits),
-                                  max(arrivals[(corner, bit)][1] for bit in bits))
-                           for name, bits in GROUPS.items()}
-    return summary
+    return arrivals
+
+
+def read_clock_to_output(text, source):
+    """{corner: {group: (min, max)}} in ns for the groups of GROUPS, from the
+    per-port arrivals at each corner."""
+    arrivals = read_arrivals(text, source)
+    return {corner: {name: (min(arrivals[(corner, bit)]["min"] for bit in bits),
+                            max(arrivals[(corner, bit)]["max"] for bit in bits))
+                     for name, bits in GROUPS.items()}
+            for corner in BRIDGE_CORNERS}
+
+
+def read_edge_arrivals(text, corner, source):
+    """{bit: (rise, fall)} in ns at one corner, for the co-simulation bridges."""
+    if corner not in BRIDGE_CORNERS:
+        raise FlowError(f"{source}: no clock-to-output for corner '{corner}'")
+    arrivals = read_arrivals(text, source)
+    return {bit: (arrivals[(corner, bit)]["rise"], arrivals[(corner, bit)]["fall"]) for bit in range(OUTPUTS)}
 
 
 def control_window(groups):

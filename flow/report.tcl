@@ -77,17 +77,24 @@ foreach corner {slow fast} {
 
 # Clock-to-output
 # Arrival at each output port from the clock edge at in[0], through the routed
-# tree, for the delays of the co-simulation bridges.
-proc arrival {port corner min_max} {
-    set end [lindex [find_timing_paths -to $port -path_delay $min_max -corner $corner] 0]
+# tree. The latest and earliest arrivals bound the control window. The
+# co-simulation bridges take each edge's arrival midway between its late and
+# early timing, which removes the 5% derate of the constraints again.
+proc arrival {port corner min_max {to -to}} {
+    set end [lindex [find_timing_paths $to $port -path_delay $min_max -corner $corner] 0]
     return [get_property [lindex [get_property $end points] end] arrival]
+}
+
+proc edge_arrival {port corner to} {
+    return [expr {([arrival $port $corner max $to] + [arrival $port $corner min $to]) / 2.0}]
 }
 
 set file [open $reports/clock_to_output.rpt w]
 foreach corner {slow fast typ} {
     foreach port [get_ports out*] {
-        puts $file [format "%-8s %-5s max %.4f min %.4f" [get_full_name $port] $corner \
-            [arrival $port $corner max] [arrival $port $corner min]]
+        puts $file [format "%-8s %-5s max %.4f min %.4f rise %.4f fall %.4f" \
+            [get_full_name $port] $corner [arrival $port $corner max] [arrival $port $corner min] \
+            [edge_arrival $port $corner -rise_to] [edge_arrival $port $corner -fall_to]]
     }
 }
 close $file

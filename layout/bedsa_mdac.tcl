@@ -812,6 +812,9 @@ set ota_tail     {w 40   l 1    ng 20}
 set ota_cascode  {w 16   l 0.4  ng 4}
 set ota_load     {w 9.8  l 0.2  ng 2}
 set ota_hold     {w 3    l 0.13 ng 1}
+set ota_dummy    {w 2.2  l 0.13 ng 1}
+set ota_slowp    {w 0.3  l 1    ng 1}
+set ota_slown    {w 0.3  l 0.13 ng 1}
 set ota_holdcap  {14 14}
 set ota_cmtail   {w 52   l 1    ng 26}
 set ota_cmsense  {w 8    l 0.25 ng 2}
@@ -852,7 +855,9 @@ block bedsa_ota_in [subst {
     XMTB  pmos {$tail} {TAIL VBP VDD VDD}
 }] {} {VIP VIM D1P D1M VBP VDD VDD} {VDD}
 
-# Common-mode feedback pair and its tail
+# Common-mode feedback pair, its tail and the CMC reset switch. The switch sits
+# here rather than with the bias so that CMC stays short and off the P1 line,
+# whose falling edge would otherwise kick the stored common mode.
 set cmref  [share $ota_cmref 2]
 set cmtail [share $ota_cmtail 2]
 block bedsa_ota_cm [subst {
@@ -862,9 +867,10 @@ block bedsa_ota_cm [subst {
     XMRMB pmos {$cmref}       {D1M VREF TC TC}
     XMRPB pmos {$cmref}       {D1P VREF TC TC}
 }] [subst {
+    XSCM  nmos {$ota_cmswitch} {CMC P1 VREF VSS}
     XMTCA pmos {$cmtail}      {TC VBP VDD VDD}
     XMTCB pmos {$cmtail}      {TC VBP VDD VDD}
-}] {} {D1P D1M VREF CMC VBP VDD VSS}
+}] {} {D1P D1M VREF CMC P1 VBP VDD VSS}
 
 # Cascodes, auto-zeroed loads and their hold capacitors
 set cascode [share $ota_cascode 2]
@@ -875,8 +881,12 @@ block bedsa_ota_load [subst {
     XMKMB nmos {$cascode}  {D1M VCAS NM VSS}
     XMKPB nmos {$cascode}  {D1P VCAS NP VSS}
 }] [subst {
-    XSLP  nmos {$ota_hold} {GP P1H D1P VSS}
-    XSLM  nmos {$ota_hold} {GM P1H D1M VSS}
+    XMPD  pmos {$ota_slowp} {P1BD P1 VDD VDD}
+    XMND  nmos {$ota_slown} {P1BD P1 VSS VSS}
+    XSDP  nmos {$ota_dummy} {GP P1BD GP VSS}
+    XSLP  nmos {$ota_hold}  {GP P1H D1P VSS}
+    XSLM  nmos {$ota_hold}  {GM P1H D1M VSS}
+    XSDM  nmos {$ota_dummy} {GM P1BD GM VSS}
     XMLPA nmos {$load}     {NP GP VSS VSS}
     XMLMA nmos {$load}     {NM GM VSS VSS}
     XMLMB nmos {$load}     {NM GM VSS VSS}
@@ -885,7 +895,7 @@ block bedsa_ota_load [subst {
     XCHP {$ota_holdcap} {GP VSS}
     XCHM {$ota_holdcap} {GM VSS}
     XCVC {$ota_cascap}  {VCAS VSS}
-}] {D1P D1M VCAS P1H VSS VSS} {VSS}
+}] {D1P D1M VCAS P1H P1 VDD VSS VSS} {VSS}
 
 # Second stage, Miller compensation and common-mode sense capacitors
 set outsrc [share $ota_outsrc 2]
@@ -934,12 +944,11 @@ block bedsa_ota_bias [subst {
     XRVC6 rppd {$casres}       {RC5 RC6}
     XRVC7 rppd {$casres}       {RC6 NB}
     XMVD  nmos {$ota_casdiode} {NB NB VSS VSS}
-    XSCM  nmos {$ota_cmswitch} {CMC P1 VREF VSS}
     XMNL  nmos {$ota_biasn}    {VBPL VBN VSS VSS}
 }] {} [subst {
     XCVR  {$ota_refcap}  {VREF VSS}
     XCPL  {$ota_biascap} {VDD VBPL}
-}] {VBPL VBN VBP VREF VCAS CMC P1 VDD VSS}
+}] {VBPL VBN VBP VREF VCAS VDD VSS}
 
 # ==============================================================================
 # MDAC core (cell bedsa_mdac)
@@ -948,7 +957,10 @@ block bedsa_ota_bias [subst {
 # into channel A, with their switches and input bootstraps in the rows on
 # either side (AN, AS) and the boosters of those switches one row further out
 # (B, C). The outputs, top plates and summing nodes leave east into channel E,
-# with the summing-node switches and the OTA in the rows EN, ES and C. Every
+# with the summing-node switches and the OTA in the rows EN, ES and C. Phi1 has
+# two boosters: xbp1 under the array for the OTA's hold switches (P1H) and
+# xbp1r east of the input pair for the output resets (P1R), because one booster
+# could not lift the drawn line far enough at the slow corners. Every
 # cell lands on a channel through Metal5 stubs from its port tracks. Channel C
 # runs under the array, and Metal5 spines at the west and east ends join the
 # nets that use more than one channel.
@@ -1008,24 +1020,25 @@ set rowplan {
         xts4_p    bedsa_nsw       {T4P XP TS4 VSS}                 {E E E E}
         xts4_m    bedsa_nsw       {T4M XM TS4 VSS}                 {E E E E}
         xota_in   bedsa_ota_in    {XM XP D1P D1M VBP VDD VDD}      {E E E E E E E}
+        xbp1r     bedsa_boost     {P1 P1B P1R VCM VDD VSS}         {E E E E E E}
     }
     ES 98.5 east {
         xth2_p    bedsa_nsw       {T2P V03 TH2 VSS}                {E E E E}
         xth2_m    bedsa_nsw       {T2M V03 TH2 VSS}                {E E E E}
         xth4_p    bedsa_nsw       {T4P V03 TH4 VSS}                {E E E E}
         xth4_m    bedsa_nsw       {T4M V03 TH4 VSS}                {E E E E}
-        xro_p     bedsa_bsw       {VOP VCM P1H VSS}                {E C C C}
-        xro_d     bedsa_bsw       {VOP VOM P1H VSS}                {E E C C}
-        xro_m     bedsa_bsw       {VOM VCM P1H VSS}                {E C C C}
+        xro_p     bedsa_bsw       {VOP VCM P1R VSS}                {E C E C}
+        xro_d     bedsa_bsw       {VOP VOM P1R VSS}                {E E E C}
+        xro_m     bedsa_bsw       {VOM VCM P1R VSS}                {E C E C}
         xota_out  bedsa_ota_out   {VOP VOM D1P D1M VBPL VCAS CMC P1 VDD VDD VDD VSS VSS VSS}
                                   {E E E E C E C C C C C C C C}
     }
     EC -16.0 east {
-        xota_bias bedsa_ota_bias  {VBPL VBN VBP VREF VCAS CMC P1 VDD VSS}
-                                  {C - C C C C C C C}
-        xbp1      bedsa_boost     {P1 P1B P1H VCM VDD VSS}         {C - C C C C}
-        xota_cm   bedsa_ota_cm    {D1P D1M VREF CMC VBP VDD VSS}   {C C C C C C C}
-        xota_load bedsa_ota_load  {D1P D1M VCAS P1H VSS VSS}       {C C C C C C}
+        xota_bias bedsa_ota_bias  {VBPL VBN VBP VREF VCAS VDD VSS}
+                                  {C - C C C C C}
+        xbp1      bedsa_boost     {P1 P1B P1H VCM VDD VSS}         {C C C C C C}
+        xota_cm   bedsa_ota_cm    {D1P D1M VREF CMC P1 VBP VDD VSS} {C C C C C C C C}
+        xota_load bedsa_ota_load  {D1P D1M VCAS P1H P1 VDD VSS VSS} {C C C C C C C C}
     }
 }
 
@@ -1045,7 +1058,7 @@ set cellgap     0.6
 
 # Boosted gate lines, the Phi1 control and the first-stage outputs keep twice
 # the usual space to their neighbours
-set quiet {VCMAH VCM2H VCM4H D4HH D4LH D2HH D2LH D1HH D1LH D1BH P1H P1 D1P D1M}
+set quiet {VCMAH VCM2H VCM4H D4HH D4LH D2HH D2LH D1HH D1LH D1BH P1H P1R P1 D1P D1M}
 
 # ------------------------------------------------------------------------------
 # Cell positions along the rows

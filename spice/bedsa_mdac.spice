@@ -26,7 +26,10 @@ xin4_m  VINN B4M  IN4 IN4B VDD VSS bedsa_bootsw
 * ------------------------------------------------------------------------------
 * One booster a line. Each line carries 4 fF of estimated wire besides its
 * switch gates, which together set the boosted level. VCMAH, with four
-* switches, sits near the top of the booster's load range.
+* switches, sits near the top of the booster's load range. P1 drives two
+* boosters, P1H for the OTA's hold switches and P1R for the output resets,
+* because one booster on the drawn line to all five switches stayed about
+* 0.17 V short of its level at ss_cold.
 
 xbvcma VCMA VCMAB VCMAH VCM VDD VSS bedsa_boost
 xbvcm2 VCM2 VCM2B VCM2H VCM VDD VSS bedsa_boost
@@ -39,6 +42,7 @@ xbd1h  D1H  D1HB  D1HH  VCM VDD VSS bedsa_boost
 xbd1l  D1L  D1LB  D1LH  VCM VDD VSS bedsa_boost
 xbd1b  D1B  D1BB  D1BH  VCM VDD VSS bedsa_boost
 xbp1   P1   P1B   P1H   VCM VDD VSS bedsa_boost
+xbp1r  P1   P1B   P1R   VCM VDD VSS bedsa_boost
 
 xcwvca VCMAH VSS cparasitic C=4f
 xcwvc2 VCM2H VSS cparasitic C=4f
@@ -51,6 +55,7 @@ xcwd1h D1HH  VSS cparasitic C=4f
 xcwd1l D1LH  VSS cparasitic C=4f
 xcwd1b D1BH  VSS cparasitic C=4f
 xcwp1  P1H   VSS cparasitic C=4f
+xcwp1r P1R   VSS cparasitic C=4f
 
 * bottom plates to VCM
 xvca_p  B1AP VCM VCMAH VSS bedsa_bsw
@@ -82,9 +87,9 @@ xd1b_m  B1BM T6  D1BH VSS bedsa_bsw
 * output and summing-node reset
 * The OTA stays powered in Phi1, so the outputs are also shorted together: any
 * difference left when P1 opens adds straight to the held sample.
-xro_p  VOP VCM P1H VSS bedsa_bsw
-xro_m  VOM VCM P1H VSS bedsa_bsw
-xro_d  VOP VOM P1H VSS bedsa_bsw
+xro_p  VOP VCM P1R VSS bedsa_bsw
+xro_m  VOM VCM P1R VSS bedsa_bsw
+xro_d  VOP VOM P1R VSS bedsa_bsw
 xrx_p  XP  V03 P1E VSS bedsa_nsw
 xrx_m  XM  V03 P1E VSS bedsa_nsw
 

@@ -24,7 +24,8 @@ def arrivals(scale=1.0, skip=None):
             if (corner, bit) == skip:
                 continue
             late = scale * (0.5 + 0.01 * bit)
-            lines.append(f"out[{bit}]  {corner} max {late:.4f} min {late - 0.1:.4f}")
+            lines.append(f"out[{bit}]  {corner} max {late:.4f} min {late - 0.1:.4f} "
+                         f"rise {late - 0.04:.4f} fall {late - 0.06:.4f}")
     return "\n".join(lines) + "\n"
 
 
@@ -106,7 +107,8 @@ def test_control_window_spans_controls_and_strobe():
     assert flow.control_window(early_strobe) == pytest.approx(0.25)
 
 
-@pytest.mark.parametrize("text", [arrivals(skip=("typ", 30)), arrivals() + "out[3] slow max x min 0\n", ""])
+@pytest.mark.parametrize("text", [arrivals(skip=("typ", 30)), arrivals() + "out[3] slow max x min 0\n", "",
+                                  arrivals().replace(" rise ", " ")])
 def test_garbled_clock_to_output_fails(text):
     with pytest.raises(flow.FlowError):
         flow.read_clock_to_output(text, "a")

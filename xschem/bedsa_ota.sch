@@ -9,6 +9,8 @@ T {First-stage loads are cascoded NMOS whose gates are held on CHP and CHM. In P
 T {diode-connected with the inputs on V03, so it stores the offset current of its side.} -1200 -685 0 0 0.25 0.25 {}
 T {CMC is reset to VREF in P1 while the MDAC holds the outputs at VCM, so CCMP and CCMM store VCM - VREF.} -1200 -660 0 0 0.25 0.25 {}
 T {SC2 shorts the cascode sources in P1, so the output reset sees no differential current.} -1200 -635 0 0 0.25 0.25 {}
+T {SDP and SDM turn on from P1BD, a slow inverse of P1, after SLP and SLM have opened, and take back the} -1200 -610 0 0 0.25 0.25 {}
+T {charge that the storage switches leave on GP and GM, so the CMFB starts Phi2 near balance.} -1200 -585 0 0 0.25 0.25 {}
 N -1200 -400 2700 -400 {lab=VDD}
 N -1200 600 2700 600 {lab=VSS}
 N -1200 -200 -1140 -200 {lab=VIP}
@@ -134,6 +136,21 @@ N 2580 -180 2580 -150 {lab=VOM}
 N 2580 -90 2580 -60 {lab=VSS}
 N 2580 -180 2760 -180 {lab=VOM}
 N 2700 -260 2760 -260 {lab=VOP}
+N -200 400 -160 400 {lab=P1}
+N -160 340 -160 460 {lab=P1}
+N -160 340 -120 340 {lab=P1}
+N -160 460 -120 460 {lab=P1}
+N -80 370 -80 430 {lab=P1BD}
+N -80 400 -20 400 {lab=P1BD}
+N -80 490 -80 600 {lab=VSS}
+N 160 250 200 250 {lab=GP}
+N 160 310 200 310 {lab=GP}
+N 200 200 200 310 {lab=GP}
+N 200 200 260 200 {lab=GP}
+N 1060 250 1020 250 {lab=GM}
+N 1060 310 1020 310 {lab=GM}
+N 1020 200 1020 310 {lab=GM}
+N 1020 200 960 200 {lab=GM}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MT l=1u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -300 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} 620 -300 0 1 {name=l2 lab=VDD}
@@ -336,3 +353,23 @@ C {ipin.sym} -1200 -120 0 0 {name=p7 lab=P1}
 C {ipin.sym} -1200 -80 0 0 {name=p8 lab=P1H}
 C {ipin.sym} -1200 -40 0 0 {name=p9 lab=VBN}
 C {ipin.sym} -1200 0 0 0 {name=p10 lab=VBP}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 340 0 0 {name=MPD l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 310 0 1 {name=l83 lab=VDD}
+C {lab_pin.sym} -80 340 0 1 {name=l84 lab=VDD}
+T {weak pull-up, P1BD rises} -300 250 0 0 0.2 0.2 {}
+T {over about 1 ns, after P1H} -300 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 460 0 0 {name=MND l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 460 0 1 {name=l85 lab=VSS}
+T {fast pull-down, dummies} -300 520 0 0 0.2 0.2 {}
+T {off as P1 starts} -300 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} -200 400 0 0 {name=l86 lab=P1}
+C {lab_pin.sym} -20 400 0 1 {name=l87 lab=P1BD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 280 0 0 {name=SDP l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 280 0 0 {name=l88 lab=P1BD}
+C {lab_pin.sym} 160 280 0 1 {name=l89 lab=VSS}
+T {dummy, 2.2u cancels SLP on its boosted} 20 320 0 0 0.2 0.2 {}
+T {gate from ss_cold to ff_cold} 20 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 280 0 1 {name=SDM l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 280 0 1 {name=l90 lab=P1BD}
+C {lab_pin.sym} 1060 280 0 0 {name=l91 lab=VSS}
+T {matched to SDP} 1100 320 0 0 0.2 0.2 {}
