@@ -219,8 +219,8 @@ co-simulation bridges, before the routed bridge delays were added.
 4.1 Runs
 --------
 
-Every figure below comes from the CI run of this cut: ``.ci/run`` in a clean
-clone, which runs ``make test`` and then ``signoff run`` on
+Every figure below comes from the CI run of this cut, unless it names
+another run: ``.ci/run`` in a clean clone, which runs ``make test`` and then ``signoff run`` on
 ``signoff/bedsa.toml`` and ``signoff/bedsa_mdac.toml``. The converter's rows
 are simulated on the schematic (xschem netlists, kit devices and estimated
 wire loads), although the specification calls for the extracted core in the
@@ -251,8 +251,8 @@ the row is not judged.
      - <= 1 LSB
      - schematic (extracted called for)
      - 0.50
-     - 1.17
-     - 1.83
+     - 14.17
+     - 11.83
      - 0.50
      - missed at ss_hot and ss_cold
    * - staircase_typical
@@ -266,7 +266,7 @@ the row is not judged.
    * - power
      - <= 5 mW
      - schematic and routed logic
-     - 4.29
+     - 4.32
      - \-
      - \-
      - \-
@@ -274,34 +274,34 @@ the row is not judged.
    * - residue_settling
      - <= 4 mV
      - schematic (extracted called for)
-     - 0.53
-     - 2.92
-     - 2.29
+     - 0.55
+     - 3.09
+     - 2.44
      - 0.13
      - met
    * - core_residue_settling
      - <= 4 mV
      - extracted core
-     - 0.59
-     - fails, 59.6 mV for 94 mV
-     - fails, no residue
-     - 0.25
-     - missed at ss_hot and ss_cold
+     - fails, 122.7 mV for 94 mV
+     - 3.85
+     - fails, 119.8 mV for 94 mV
+     - fails, 120.4 mV for 94 mV
+     - missed at tt, ss_cold and ff_cold
    * - phase_margin
      - >= 55 deg
      - schematic (extracted called for)
-     - 78.4
-     - 81.0
-     - 74.0
-     - 76.6
+     - 77.7
+     - 80.5
+     - 73.3
+     - 75.2
      - met
    * - cm_phase_margin
      - >= 45 deg
      - schematic (extracted called for)
-     - 79.3
-     - 79.5
+     - 79.0
+     - 79.0
      - 79.6
-     - 78.3
+     - 77.4
      - met
    * - bias_startup
      - <= 2 us
@@ -347,10 +347,10 @@ the row is not judged.
      - <= 1 LSB
      - model and schematic
      - 1
+     - 14
+     - 12
      - 1
-     - 2
-     - 1
-     - missed at ss_cold
+     - missed at ss_hot and ss_cold
    * - logic_failures
      - 0
      - RTL
@@ -370,15 +370,15 @@ the row is not judged.
    * - setup_slack
      - >= 0 ns
      - routed, slow and fast timing corners
-     - -0.022
+     - +0.0145
      - \-
      - \-
      - \-
-     - missed
+     - met
    * - hold_slack
      - >= 0 ns
      - routed, slow and fast timing corners
-     - +0.009
+     - +0.0052
      - \-
      - \-
      - \-
@@ -394,7 +394,7 @@ the row is not judged.
    * - residue_offset (project)
      - within 6.25 mV, 30 seeds
      - schematic
-     - sigma 3.55 mV, -6.93 to +9.15 mV, 3 outside
+     - -7.28 to +7.74 mV, 4 outside
      - \-
      - \-
      - \-
@@ -402,18 +402,18 @@ the row is not judged.
    * - output_common_mode (project)
      - within 20 mV
      - schematic
-     - -119
-     - -94
-     - -83
-     - -151
+     - -33
+     - -27
+     - -22
+     - -38
      - missed
    * - device_stress (project)
      - <= 0 mV over VDD
      - schematic
      - 108
      - 109
-     - 131
-     - 102
+     - 129
+     - 104
      - missed
    * - metastability (project)
      - 0 bad bits
@@ -440,12 +440,12 @@ the model's block decks on the header and netlist of one signoff run.
 
    Staircase code error against step at gain 4, transistors on the schematic,
    from the staircase runs of the CI run at the four corners (worst steps 0.50
-   LSB at tt and ff_cold, 1.17 at ss_hot and 1.83 at ss_cold).
+   LSB at tt and ff_cold, 14.17 at ss_hot and 11.83 at ss_cold).
 
 .. figure:: model_dnl_inl.png
 
    DNL and INL of the model at ss_hot, gain 4, with parameters from block runs
-   on the header and schematic netlist of the CI run's model bench. The dotted
+   on the header and schematic netlist of the previous CI run's model bench. The dotted
    trace is the model bench's first mismatch instance, with the comparator
    sigma of that run's seeded comparator runs.
 
@@ -458,13 +458,14 @@ the model's block decks on the header and netlist of one signoff run.
 5. Power
 ========
 
-The power of each block at tt is listed below against its budget. The analog
-figures come from the benches of the CI run, each block in its own bench, and
-the rest of the analog power is the staircase's supply and reference power less
-those three. The logic figure is the routed logic's power from the flow's
+The power of each block at tt is listed below against its budget. The OTA,
+bias and comparator figures come from the benches of the previous CI run, each
+block in its own bench (the OTA's storage dummies added since draw no static
+current), and the rest of the analog power is this CI run's staircase supply
+and reference power less those three. The logic figure is the routed logic's power from the flow's
 report (``build/flow/reports/power_typ.rpt``) of the same run, with the
 workload testbench's activity. The power row adds the logic to the staircase's
-own supply and reference power (2.68 mW) and reads 4.29 mW, within 5 mW.
+own supply and reference power (2.70 mW) and reads 4.32 mW, within 5 mW.
 
 .. list-table::
    :header-rows: 1
@@ -488,11 +489,11 @@ own supply and reference power (2.68 mW) and reads 4.29 mW, within 5 mW.
      - CI, comparator bench
    * - Ladder, phase drivers, boosters and clock buffer
      - 0.5 mW
-     - 0.33 mW
-     - CI, staircase at gain 4 (2.68 mW) less the blocks above
+     - 0.35 mW
+     - CI, staircase at gain 4 (2.70 mW) less the blocks above
    * - Routed logic
      - 0.8 mW
-     - 1.61 mW
+     - 1.62 mW
      - CI, flow report
 
 The logic is above its 0.8 mW budget, most of it the slot counter and the
@@ -624,8 +625,10 @@ the entry of ``signoff/pending`` that keeps them open.
      - open, residue_offset
    * - S2
      - Strobe to capture leaves 1 ns, and 50 ps bridges hide the logic delay.
-     - Coarse strobe at 9 ns with capture at 11 ns, fine capture at 22 ns.
-     - open, routed_bridge_delays
+     - Coarse strobe at 9 ns with capture at 11 ns, fine capture at 22 ns,
+       and each logic output delayed in the co-simulation by its routed
+       clock-to-output at the corner.
+     - fixed
    * - S3
      - The comparators load the OTA with up to 0.45 pF.
      - OTA designed for 0.6 pF a side, loop bench with the full load.

@@ -155,8 +155,11 @@ as built.
        logic delay.
      - high
      - The coarse strobe moves to 9 ns with capture at 11 ns, and the fine
-       capture to 22 ns. Bridge delays from routed timing wait for the flow.
-     - conversion timing, pending ``routed_bridge_delays``
+       capture to 22 ns. Each logic output reaches the analog side of the
+       co-simulation at its routed clock-to-output for the corner (typical
+       at tt, slow at ss_hot and ss_cold, fast at ff_cold), written by the
+       staircase bench from the flow's report.
+     - conversion timing, the staircase rows
    * - S3
      - The comparators alone may load the OTA with 0.45 pF, against a 0.3 pF
        design load.
@@ -271,12 +274,12 @@ pending names the entry of ``signoff/pending`` that keeps it open.
    * - R24
      - The DAC draws its charge from taps 10 and 6.
      - high
-     - Measured: the taps are 3.1 to 4.2 mV off at the end of Phi3 in the CI
-       run, set mostly by the comparator auto-zero kicks and the ladder's slow
-       mode. A larger decoupling made the residue worse. Boosters take no
-       charge from the taps. The residue settling row is met at every corner
-       with this tap error inside it.
-     - ``settling.tap_error_mv``, pending ``tap_error``
+     - Measured as the DAC passes it, T10 - T6 at the end of Phi3 against
+       its settled value: 0.04, 0.21, 0.18 and 0.01 mV at tt, ss_hot,
+       ss_cold and ff_cold in the CI run. Both taps still move 3.3 to 4.6 mV
+       together when the DAC gates rise, which the differential MDAC
+       rejects. Boosters take no charge from the taps.
+     - ``settling.tap_error_mv`` and ``settling.tap_common_mv``
    * - R25
      - CPU time of six staircases and the extraction.
      - medium

@@ -476,6 +476,17 @@ unless said otherwise.
        both move the wrong way at the wcs passives.
      - Open. The OTA needs more GBW and more gain at full swing at the slow
        corners, within the power left (0.7 mW at tt).
+   * - With each logic output delayed by its routed clock-to-output, the
+       staircase reads 14.17 LSB at ss_hot and 11.83 LSB at ss_cold (CI run),
+       its codes scattered by up to 14 codes, while tt and ff_cold stay at
+       0.50 LSB.
+     - Not traced. At the slow corner the controls and the strobe now leave
+       0.75 to 0.93 ns after the clock edge, against 50 ps before, while the
+       raw comparator bits are still captured two edges after the strobe's
+       edge, so the driver, latch decision and set-reset latch have about
+       1.1 ns. The plan's budget for that path is 1.05 ns, which the slow
+       corners' latches may exceed.
+     - Open. Capturing the raw bits one edge later is the first thing to try.
    * - The tap error read 3.1 to 4.2 mV at the end of Phi3 at every corner.
      - The figure took the worse of T10 and T6 alone. Both taps rise by 18
        to 27 mV when the DAC lines' boosted gates turn on at 12.8 ns and
@@ -526,13 +537,21 @@ unless said otherwise.
        storage switches are still closed while the P1 edge disturbs D1P and
        CMC, and then open with their own channel charge. GP and GM lose
        11 to 18 mV, about 8 mV of output common mode for each.
-     - Dummy switches SDP and SDM (2.2u/0.13u, both ends on GP or GM) on a
-       local inverse of P1 whose slow pull-up rises after P1H has opened the
-       storage: -1.4, -0.4, +4.2 and +0.5 mV at tt, ss_hot, ss_cold and
-       ff_cold (loop bench). A CMC switch on P1H (-136 mV), SLP on the early
-       Phi1 (-66 mV), SC2 on P1H (-102 mV), a 4 fF coupling capacitor
-       (+25 mV at tt, about 15 mV apart over the corners) and a 4u dummy
-       (+62 mV) were tried first.
+     - Partly. Dummy switches SDP and SDM (2.2u/0.13u, both ends on GP or
+       GM) on a local inverse of P1 whose slow pull-up rises after P1H has
+       opened the storage. Tuned on a core that carried the drawn wiring as
+       estimates, they gave -1.4, -0.4, +4.2 and +0.5 mV at tt, ss_hot,
+       ss_cold and ff_cold, but those estimates were taken out again, and
+       the CI run reads -33, -27, -22 and -38 mV. On the CI core 2.6u gives
+       -15.7 and -14.8 mV at tt and ff_cold, 3.0u +2.1 and +9.3 mV, and 2.8u
+       -6.8, -6.6, -3.3 and -2.7 mV at the four corners, but with 2.8u and
+       3.0u the loop bench's operating-point check reads 10.8 and 11.7 mV at
+       ff_cold against its 10 mV gate, because the DC operating point of the
+       AC run carries none of the dummies' charge. That check needs the held
+       GP and GM levels before the width can move. A CMC switch on P1H
+       (-136 mV), SLP on the early Phi1 (-66 mV), SC2 on P1H (-102 mV), a
+       4 fF coupling capacitor (+25 mV at tt, about 15 mV apart over the
+       corners) and a 4u dummy (+62 mV) were tried first.
    * - The zero-input residue still spreads beyond 6.25 mV over seeds.
      - On seed 3 the residue is -0.37 mV with no OTA mismatch and -2.03 mV
        with only the input pair matched, so about a fifth of the input
@@ -560,7 +579,16 @@ unless said otherwise.
      - A second P1 booster drives P1R to the three output resets, and the
        CMC reset switch moved into the common-mode block (CMC 49 fF, 2.2 fF
        to P1): 1.32, 1.94, 0.03 and 1.06 mV at tt, ss_hot, ss_cold and
-       ff_cold on the extracted core. Area 72,150 um2.
+       ff_cold on the extracted core, with finals of 104 to 106 mV for 94.
+       Area 72,150 um2.
+   * - With the OTA's storage dummies drawn, the extracted core's residue
+       ends 108 to 123 mV for 94 mV (CI run), beyond the bench's 20 mV
+       check at tt, ss_cold and ff_cold.
+     - P1BD couples 2.29 fF to GP and 1.58 fF to GM, and D1P 2.88 fF to GP
+       against 2.18 fF from D1M to GM. A second row order with the inverter
+       between the dummies made it worse (3.59 against 1.70 fF).
+     - Open. The hold nodes need tracks placed symmetrically about P1BD
+       and the first-stage nodes.
    * - Raising the schematic's wire estimates toward the extraction broke
        the converter's settling row at ss_cold.
      - The extracted totals taken to ground gave 9.3 mV, the share to

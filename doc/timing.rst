@@ -68,6 +68,11 @@ the third rising edge after RST_N rises, DVALID stays low for the first eight
 conversions after reset, and GAIN is taken on the edge that starts slot 18 for
 the next conversion.
 
+In the whole-converter co-simulation every logic output waits for its own
+routed clock-to-output at the corner being run (the flow's typical timing at
+tt, slow at ss_hot and ss_cold, fast at ff_cold), so the controls reach the
+drivers as the routed block gives them.
+
 RST_N must stay low until 2 us after VDD and VDDD reach 1.08 V, the bias
 start-up limit. The eight blanked conversions cover the offset storage and the
 common-mode loops after the bias has settled.

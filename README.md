@@ -29,35 +29,43 @@ clone: `make test`, then `signoff run` on both configurations). The converter's
 rows are on the schematic (kit devices, estimated wire loads), the core's own
 row on its extracted layout, and the model rows from the Python model with
 parameters from block runs at the same corner. Every unmet row is in
-`signoff/pending`.
+`signoff/pending`. That run ended `SIGNOFF FAIL` on both configurations
+because two of its misses, output_common_mode and the core row's schematic
+item, were not yet on the pending list; the list was completed afterwards
+with no other change, and the configurations were not run again.
 
 | Row                   | Limit           | tt         | ss_hot     | ss_cold    | ff_cold    | View      |
 |-----------------------|-----------------|------------|------------|------------|------------|-----------|
-| staircase_gain4       | <= 1 LSB        | 0.50       | 1.17       | 1.83       | 0.50       | schematic |
+| staircase_gain4       | <= 1 LSB        | 0.50       | 14.17      | 11.83      | 0.50       | schematic |
 | staircase_typical     | <= 1 LSB, tt    | 0.50 at gains 1, 2 and 4 |  |       |            | schematic |
-| power                 | <= 5 mW, tt     | 4.29       |            |            |            | schematic and routed logic |
-| residue_settling      | <= 4 mV         | 0.53       | 2.92       | 2.29       | 0.13       | schematic |
-| core_residue_settling | <= 4 mV         | 0.59       | fails (59.6 mV for 94) | fails (no residue) | 0.25 | extracted |
-| phase_margin          | >= 55 deg       | 78.4       | 81.0       | 74.0       | 76.6       | schematic |
-| cm_phase_margin       | >= 45 deg       | 79.3       | 79.5       | 79.6       | 78.3       | schematic |
+| power                 | <= 5 mW, tt     | 4.32       |            |            |            | schematic and routed logic |
+| residue_settling      | <= 4 mV         | 0.55       | 3.09       | 2.44       | 0.13       | schematic |
+| core_residue_settling | <= 4 mV         | fails (122.7 mV for 94) | 3.85 | fails (119.8 mV for 94) | fails (120.4 mV for 94) | extracted |
+| phase_margin          | >= 55 deg       | 77.7       | 80.5       | 73.3       | 75.2       | schematic |
+| cm_phase_margin       | >= 45 deg       | 79.0       | 79.0       | 79.6       | 77.4       | schematic |
 | bias_startup          | <= 2 us         | 0.95       | 0.95       | 0.95       | 0.94       | schematic |
 | comparator_offset     | sigma <= 3 mV   |            | 2.18       | 2.09       |            | schematic, 30 seeds |
 | dnl_yield             | >= 95%          |            | 99.5       | 99.5       |            | model     |
 | sndr                  | >= 33 dB        |            | 35.1       | 35.1       |            | model     |
 | sfdr (stretch)        | >= 40 dB        |            | 46.0       | 44.7       |            | model     |
-| model_agreement       | <= 1 LSB        | 1          | 1          | 2          | 1          | model and schematic |
+| model_agreement       | <= 1 LSB        | 1          | 14         | 12         | 1          | model and schematic |
 | logic_failures, logic_unknowns | 0      | 0, 0       |            |            |            | RTL       |
-| setup_slack, hold_slack | >= 0 ns       | -0.022, +0.009 (slow and fast timing corners) | | |      | routed    |
+| setup_slack, hold_slack | >= 0 ns       | +0.0145, +0.0052 (slow and fast timing corners) | | |  | routed    |
 | route_violations      | 0               | 0          |            |            |            | routed    |
 
 The project's own rows from the same run are listed below.
 
 | Row                | Limit                       | tt     | ss_hot | ss_cold | ff_cold | View      |
 |--------------------|-----------------------------|--------|--------|---------|---------|-----------|
-| residue_offset     | every seed within 6.25 mV   | 30 seeds: sigma 3.55 mV, -6.93 to +9.15 mV, 3 outside | | | | schematic |
-| output_common_mode | within 20 mV                | -119   | -94    | -83     | -151    | schematic |
-| device_stress      | <= 0 mV over VDD            | 108    | 109    | 131     | 102     | schematic |
+| residue_offset     | every seed within 6.25 mV   | 30 seeds: -7.28 to +7.74 mV, 4 outside | | | | schematic |
+| output_common_mode | within 20 mV                | -33    | -27    | -22     | -38     | schematic |
+| device_stress      | <= 0 mV over VDD            | 108    | 109    | 129     | 104     | schematic |
 | metastability      | 0 bad bits                  | 0      | 0      | 0       | 0       | schematic |
+
+The DAC reference error (T10 - T6 at the end of Phi3 against its settled
+value, settling bench) is 0.04, 0.21, 0.18 and 0.01 mV at tt, ss_hot, ss_cold
+and ff_cold, under the 0.3 mV aim. The taps' common mode moves 3.3 to 4.6 mV,
+which the differential MDAC rejects.
 
 The datasheet is `doc/datasheet.rst`. Build and run:
 
@@ -95,22 +103,31 @@ The converter has the ports listed below.
 
 ## 3. Notes on the figures
 
-1. The staircase misses at the slow corners only. At ss_hot the lower codes sit
-   about 0.7 LSB low and the upper ones about 0.7 LSB high, a gain error of
-   about 2% that is not traced yet; at ss_cold the worst code is step 18,
-   code 10. Every other specification row of the converter on transistors is
-   met at every corner it names.
-2. The core's own bench on its extraction meets its row at tt and ff_cold. At
-   the slow corners the extracted core fails, with extracted loads far above
-   the schematic's estimates (first-stage nodes 126 fF, outputs 134 fF, P1H
-   59 fF). The converter's configuration therefore still simulates the core's
+1. The staircase converts within 0.50 LSB at tt (every gain) and ff_cold, but
+   at ss_hot and ss_cold its codes scatter by up to 14 codes. In the previous
+   CI run, with 50 ps co-simulation bridges, it read 1.17 and 1.83 LSB there.
+   This run is the first in which each logic output reaches the analog side at
+   its routed clock-to-output (0.75 to 0.93 ns at the slow corner), which
+   leaves the comparator latches about 1.1 ns from the late strobe to the
+   raw-bit capture two edges on. That is the likeliest cause, not traced yet.
+   The earlier 1.2 to 1.8 LSB traces to the OTA at the slow corners: the held
+   sample is 1.5% low at full swing and the residue still settles with about
+   1.45 ns left at the fine strobe (`doc/failures.rst`, section 4.1).
+2. The drawn core's own bench settled within 2 mV at every corner before the
+   OTA's storage dummies were drawn. With them its residue ends 14 to 29 mV
+   above the expected 94 mV, because their P1BD line couples unequally to the
+   two hold nodes. The converter's configuration simulates the core's
    schematic.
-3. The power figure is the simulated supply and reference power (2.68 mW at tt)
-   plus the routed logic's 1.61 mW at the typical corner, from the flow's
+3. The power figure is the simulated supply and reference power (2.70 mW at tt)
+   plus the routed logic's 1.62 mW at the typical corner, from the flow's
    report with the workload testbench's activity.
-4. Each staircase, with the model's block runs, took 37 to 42 CPU minutes in
-   the CI run with eight cores loaded, against the 15-minute aim. The CI run
-   took 65 minutes on eight cores (both configurations side by side).
+4. Each staircase, with the model's block runs, took 43 to 47 CPU minutes in
+   the CI run with eight cores loaded, against the 15-minute aim. Nothing has
+   been cut from the converter. The whole CI run took 68 minutes on eight
+   cores (both configurations side by side).
+5. The power-up run (`make powerup`) marked only codes within 1 LSB at
+   ss_cold and ff_cold, on the design of the previous CI run
+   (datasheet, section 3.3).
 
 The model's block runs at ss_hot give the OTA about 62 dB of DC gain and
 470 MHz of GBW inside the gain-4 array. Its noise estimates from .noise are
@@ -164,7 +181,8 @@ make test       # unit tests, then signoff run on each configuration
 signoff sim signoff/bedsa.toml settling --corner ss_hot    # one bench at one corner
 ```
 
-`make ron` and `make crossings` run the on-resistance bench and each block's
-shortest bench at the corner crossings, outside CI (figures in
-`doc/crossings.rst`). `doc/plots.py` makes the datasheet's plots from run
+`make ron`, `make powerup` and `make crossings` run the on-resistance bench,
+the whole converter from a 1 us supply ramp at ss_cold and ff_cold, and each
+block's shortest bench at the corner crossings, outside CI (figures in this
+file, in section 3.3 of the datasheet and in `doc/crossings.rst`). `doc/plots.py` makes the datasheet's plots from run
 folders. `.ci/run` installs what CI needs and calls `make test`.
