@@ -480,12 +480,15 @@ unless said otherwise.
        staircase reads 14.17 LSB at ss_hot and 11.83 LSB at ss_cold (CI run),
        its codes scattered by up to 14 codes, while tt and ff_cold stay at
        0.50 LSB.
-     - Not traced. At the slow corner the controls and the strobe now leave
-       0.75 to 0.93 ns after the clock edge, against 50 ps before, while the
-       raw comparator bits are still captured two edges after the strobe's
-       edge, so the driver, latch decision and set-reset latch have about
-       1.1 ns. The plan's budget for that path is 1.05 ns, which the slow
-       corners' latches may exceed.
+     - The routed delays. The CI run's ss_cold staircase deck cut to its
+       first 17 steps, run again after the CI run with every output delay set
+       to 1 ps and nothing else changed, gives codes within 1.83 LSB (0 0 0 1
+       2 2 3 4 4 5 6 6 6 8 8 9 10), and with the routed delays the CI run's
+       broken codes (0 0 0 0 0 0 1 0 0 2 2 0 0 0 0 5 0). At the slow corner
+       the controls and the strobe leave 0.75 to 0.93 ns after the clock
+       edge, while the raw comparator bits are still captured two edges
+       after the strobe's edge, so the driver, latch decision and set-reset
+       latch have about 1.1 ns, against the plan's 1.05 ns budget.
      - Open. Capturing the raw bits one edge later is the first thing to try.
    * - The tap error read 3.1 to 4.2 mV at the end of Phi3 at every corner.
      - The figure took the worse of T10 and T6 alone. Both taps rise by 18

@@ -109,7 +109,9 @@ The converter has the ports listed below.
    This run is the first in which each logic output reaches the analog side at
    its routed clock-to-output (0.75 to 0.93 ns at the slow corner), which
    leaves the comparator latches about 1.1 ns from the late strobe to the
-   raw-bit capture two edges on. That is the likeliest cause, not traced yet.
+   raw-bit capture two edges on. A run of the first 17 steps at ss_cold after
+   the CI run, with every output delay set to 1 ps and nothing else changed,
+   converts within 1.83 LSB again, so the routed delays cause it.
    The earlier 1.2 to 1.8 LSB traces to the OTA at the slow corners: the held
    sample is 1.5% low at full swing and the residue still settles with about
    1.45 ns left at the fine strobe (`doc/failures.rst`, section 4.1).
