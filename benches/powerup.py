@@ -8,7 +8,6 @@ prints the worst error of any code that DVALID marks, in LSB."""
 import argparse
 import importlib.util
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -29,30 +28,15 @@ DataError = staircase.DataError
 
 
 def powerup_deck(header):
-    """The deck with the corner's header and cells, its supplies overridden at
-    the end as signoff overrides them."""
-    title, body = DECK.read_text().split("\n", 1)
-    overrides = [line for line in header.splitlines() if line.lower().startswith(".param")]
-    body = staircase.inline(body, ROOT)
-    if "\n.end" not in body:
-        raise DataError(f"{DECK}: no .end")
-    body = body[:body.rindex("\n.end")]
-    return "\n".join([title, header, ".include cells.spice", f".include {staircase.BRIDGE_FILE}",
-                      body, *overrides, ".end", ""])
+    """The power-up deck at the corner."""
+    return staircase.corner_deck(DECK, header)
 
 
 def run(folder, header, netlist, clock_to_output):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    Path(folder).mkdir(parents=True, exist_ok=True)
     header_text = Path(header).read_text()
-    (folder / "cells.spice").write_text(Path(netlist).read_text())
-    (folder / staircase.BRIDGE_FILE).write_text(staircase.bridge_models(header_text, clock_to_output))
-    (folder / "powerup_run.sp").write_text(powerup_deck(header_text))
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "powerup_run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise DataError(f"power-up deck: ngspice exit status {status}, see {folder / 'run.log'}")
+    staircase.run_deck(folder, netlist, staircase.bridge_models(header_text, clock_to_output),
+                       "powerup_run.sp", powerup_deck(header_text), "power-up")
 
 
 def figures(table_path, vddd, expected=EXPECTED_CODES):

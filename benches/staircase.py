@@ -128,30 +128,41 @@ def bridge_models(header, report):
     return "\n".join(lines) + "\n"
 
 
-def staircase_deck(header, gain):
-    """The staircase deck with the corner's header and cells, its own gain and
-    supply values overridden at the end as signoff overrides them."""
-    title, body = DECK.read_text().split("\n", 1)
-    overrides = [line for line in header.splitlines() if line.lower().startswith(".param")]
-    overrides.append(f".param gain={gain}")
+def corner_deck(deck, header, overrides=()):
+    """A whole-converter deck with the corner's header, cells and bridge delays,
+    and the header's parameters overridden at the end as signoff overrides them."""
+    title, body = Path(deck).read_text().split("\n", 1)
+    params = [line for line in header.splitlines() if line.lower().startswith(".param")]
     body = inline(body, ROOT)
     if "\n.end" not in body:
-        raise DataError(f"{DECK}: no .end")
+        raise DataError(f"{deck}: no .end")
     body = body[:body.rindex("\n.end")]
-    return "\n".join([title, header, ".include cells.spice", f".include {BRIDGE_FILE}", body, *overrides,
-                      ".end", ""])
+    return "\n".join([title, header, ".include cells.spice", f".include {BRIDGE_FILE}", body, *params,
+                      *overrides, ".end", ""])
 
 
-def run_staircase(folder, header, netlist, gain, bridges):
+def run_deck(folder, netlist, bridges, name, text, label):
+    """Writes the cells, the bridge delays and the deck into the run folder and
+    runs ngspice there."""
     folder = Path(folder)
     (folder / "cells.spice").write_text(Path(netlist).read_text())
     (folder / BRIDGE_FILE).write_text(bridges)
-    (folder / "staircase_run.sp").write_text(staircase_deck(Path(header).read_text(), gain))
+    (folder / name).write_text(text)
     with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "staircase_run.sp"], cwd=folder, stdout=log,
+        status = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
     if status != 0:
-        raise DataError(f"staircase deck: ngspice exit status {status}, see {folder / 'run.log'}")
+        raise DataError(f"{label} deck: ngspice exit status {status}, see {folder / 'run.log'}")
+
+
+def staircase_deck(header, gain):
+    """The staircase deck at the corner, with its own gain."""
+    return corner_deck(DECK, header, [f".param gain={gain}"])
+
+
+def run_staircase(folder, header, netlist, gain, bridges):
+    run_deck(folder, netlist, bridges, "staircase_run.sp", staircase_deck(Path(header).read_text(), gain),
+             "staircase")
 
 
 # ==============================================================================
