@@ -254,7 +254,8 @@ the row is not judged.
      - 14.17
      - 11.83
      - 0.50
-     - missed at ss_hot and ss_cold
+     - missed at ss_hot and ss_cold; with the extracted core it also fails
+       at tt and ff_cold
    * - staircase_typical
      - <= 1 LSB
      - schematic (extracted called for)
@@ -262,7 +263,7 @@ the row is not judged.
      - \-
      - \-
      - \-
-     - met
+     - met on the schematic core; fails with the extracted core
    * - power
      - <= 5 mW
      - schematic and routed logic
@@ -321,7 +322,8 @@ the row is not judged.
      - met
    * - dnl_yield
      - >= 95 %
-     - model, 200 instances
+     - model, 200 instances, parameters from schematic block runs; does not
+       carry the extracted core's static error
      - \-
      - 99.5
      - 99.5
@@ -329,7 +331,8 @@ the row is not judged.
      - met
    * - sndr
      - >= 33 dB
-     - model, .noise estimate
+     - model, .noise estimate, parameters from schematic block runs; does
+       not carry the extracted core's static error
      - \-
      - 35.1
      - 35.1
@@ -337,7 +340,8 @@ the row is not judged.
      - met
    * - sfdr (stretch)
      - >= 40 dB
-     - model, .noise estimate
+     - model, .noise estimate, parameters from schematic block runs; does
+       not carry the extracted core's static error
      - \-
      - 46.0
      - 44.7
@@ -350,7 +354,8 @@ the row is not judged.
      - 14
      - 12
      - 1
-     - missed at ss_hot and ss_cold
+     - missed at ss_hot and ss_cold; met at tt and ff_cold against the
+       schematic staircase only
    * - logic_failures
      - 0
      - RTL

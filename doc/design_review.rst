@@ -216,7 +216,7 @@ pending names the entry of ``signoff/pending`` that keeps it open.
        9 to 11 mV off after the auto-zero kick, preamplifier memory of the
        held sample and a held sample 1% low. With the new comparators and
        the reworked OTA the staircase reads 0.50 LSB at tt at gains 1, 2 and
-       4 in the CI run, as an ideal quantizer does.
+       4 in the CI run on the schematic core, as an ideal quantizer does.
      - ``staircase_typical``
    * - R18
      - CI time with a separate model staircase.
@@ -300,3 +300,9 @@ pending names the entry of ``signoff/pending`` that keeps it open.
      - The raw bits are registered at capture, the count and add-one run as
        a declared multicycle path, and DOUT is registered at slot 5.
      - ``logic_failures``, ``setup_slack``, ``hold_slack``
+   * - R28
+     - The staircase rows pass at tt and ff_cold on the schematic core only;
+       with the extracted core they fail there too.
+     - high
+     - Open: the core's static error, listed under core_residue_settling.
+     - pending ``mdac_layout``, ``staircase_gain4``

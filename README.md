@@ -36,8 +36,8 @@ with no other change, and the configurations were not run again.
 
 | Row                   | Limit           | tt         | ss_hot     | ss_cold    | ff_cold    | View      |
 |-----------------------|-----------------|------------|------------|------------|------------|-----------|
-| staircase_gain4       | <= 1 LSB        | 0.50       | 14.17      | 11.83      | 0.50       | schematic |
-| staircase_typical     | <= 1 LSB, tt    | 0.50 at gains 1, 2 and 4 |  |       |            | schematic |
+| staircase_gain4       | <= 1 LSB        | 0.50       | 14.17      | 11.83      | 0.50       | schematic; missed at ss_hot and ss_cold; with the extracted core it also fails at tt and ff_cold |
+| staircase_typical     | <= 1 LSB, tt    | 0.50 at gains 1, 2 and 4 |  |       |            | schematic; met on the schematic core; fails with the extracted core |
 | power                 | <= 5 mW, tt     | 4.32       |            |            |            | schematic and routed logic |
 | residue_settling      | <= 4 mV         | 0.55       | 3.09       | 2.44       | 0.13       | schematic |
 | core_residue_settling | <= 4 mV         | fails (122.7 mV for 94) | 3.85 | fails (119.8 mV for 94) | fails (120.4 mV for 94) | extracted |
@@ -45,10 +45,10 @@ with no other change, and the configurations were not run again.
 | cm_phase_margin       | >= 45 deg       | 79.0       | 79.0       | 79.6       | 77.4       | schematic |
 | bias_startup          | <= 2 us         | 0.95       | 0.95       | 0.95       | 0.94       | schematic |
 | comparator_offset     | sigma <= 3 mV   |            | 2.18       | 2.09       |            | schematic, 30 seeds |
-| dnl_yield             | >= 95%          |            | 99.5       | 99.5       |            | model     |
-| sndr                  | >= 33 dB        |            | 35.1       | 35.1       |            | model     |
-| sfdr (stretch)        | >= 40 dB        |            | 46.0       | 44.7       |            | model     |
-| model_agreement       | <= 1 LSB        | 1          | 14         | 12         | 1          | model and schematic |
+| dnl_yield             | >= 95%          |            | 99.5       | 99.5       |            | model, parameters from schematic block runs; does not carry the extracted core's static error |
+| sndr                  | >= 33 dB        |            | 35.1       | 35.1       |            | model, parameters from schematic block runs; does not carry the extracted core's static error |
+| sfdr (stretch)        | >= 40 dB        |            | 46.0       | 44.7       |            | model, parameters from schematic block runs; does not carry the extracted core's static error |
+| model_agreement       | <= 1 LSB        | 1          | 14         | 12         | 1          | model and schematic; missed at ss_hot and ss_cold; met at tt and ff_cold against the schematic staircase only |
 | logic_failures, logic_unknowns | 0      | 0, 0       |            |            |            | RTL       |
 | setup_slack, hold_slack | >= 0 ns       | +0.0145, +0.0052 (slow and fast timing corners) | | |  | routed    |
 | route_violations      | 0               | 0          |            |            |            | routed    |
@@ -103,9 +103,11 @@ The converter has the ports listed below.
 
 ## 3. Notes on the figures
 
-1. The staircase converts within 0.50 LSB at tt (every gain) and ff_cold, but
-   at ss_hot and ss_cold its codes scatter by up to 14 codes. In the previous
-   CI run, with 50 ps co-simulation bridges, it read 1.17 and 1.83 LSB there.
+1. The staircase is missed at ss_hot and ss_cold; with the extracted core it
+   also fails at tt and ff_cold, where the schematic core converts within
+   0.50 LSB (at tt at every gain). At ss_hot and ss_cold its codes scatter by
+   up to 14 codes. In the previous CI run, with 50 ps co-simulation bridges,
+   it read 1.17 and 1.83 LSB there.
    This run is the first in which each logic output reaches the analog side at
    its routed clock-to-output (0.75 to 0.93 ns at the slow corner), which
    leaves the comparator latches about 1.1 ns from the late strobe to the
