@@ -31,8 +31,10 @@ row on its extracted layout, and the model rows from the Python model with
 parameters from block runs at the same corner. Every unmet row is in
 `signoff/pending`. That run ended `SIGNOFF FAIL` on both configurations
 because two of its misses, output_common_mode and the core row's schematic
-item, were not yet on the pending list; the list was completed afterwards
-with no other change, and the configurations were not run again.
+item, were not yet on the pending list. With the list completed and no
+design change, a later `.ci/run` in a clean clone with an empty HOME
+(commit db120eb, 58 minutes on eight cores) printed the same figures and
+ended `SIGNOFF OPEN` on both configurations.
 
 | Row                   | Limit           | tt         | ss_hot     | ss_cold    | ff_cold    | View      |
 |-----------------------|-----------------|------------|------------|------------|------------|-----------|
