@@ -105,11 +105,11 @@ The converter has the ports listed below.
 
 ## 3. Notes on the figures
 
-1. The staircase is missed at ss_hot and ss_cold; with the extracted core it
-   also fails at tt and ff_cold, where the schematic core converts within
-   0.50 LSB (at tt at every gain). At ss_hot and ss_cold its codes scatter by
-   up to 14 codes. In the previous CI run, with 50 ps co-simulation bridges,
-   it read 1.17 and 1.83 LSB there.
+1. At ss_hot and ss_cold the staircase's codes scatter by up to 14 codes;
+   with the extracted core it also fails at tt and ff_cold, where the
+   schematic core converts within 0.50 LSB (at tt at every gain). In the
+   previous CI run, with 50 ps co-simulation bridges, it read 1.17 and 1.83
+   LSB at ss_hot and ss_cold.
    This run is the first in which each logic output reaches the analog side at
    its routed clock-to-output (0.75 to 0.93 ns at the slow corner), which
    leaves the comparator latches about 1.1 ns from the late strobe to the
